@@ -1,0 +1,1 @@
+"""Measurements on the WAVSTI benches' output files."""
