@@ -1,0 +1,100 @@
+"""SNDR of a code stream over the signal band"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from meas import codes as codestream
+from meas import wrdata
+
+SAMPLE_RATE = 640e3
+TONE = 1e3
+BAND = 5e3
+SETTLING = 64
+
+
+def spectrum(samples):
+    """One-sided power spectrum of a record through a Hann window."""
+    samples = np.asarray(samples, dtype=float)
+    samples = samples - samples.mean()
+    window = np.hanning(len(samples) + 1)[:-1]
+    return np.abs(np.fft.rfft(samples * window)) ** 2
+
+
+def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
+    """SNDR in dB of a record that holds a whole number (at least 2) of tone periods.
+
+    A Hann window leaves a coherent tone in exactly three bins, m - 1 to
+    m + 1, which are summed as the signal. Noise and distortion are the
+    other bins of the band, from bin 2 up, because bins 0 and 1 hold the
+    window's copy of any offset. The mean is taken out first, because with
+    two periods its window copy would fall into the signal's lower bin.
+    """
+    count = len(samples)
+    periods = count * tone / sample_rate
+    if abs(periods - round(periods)) > 1e-9 or round(periods) < 2:
+        raise ValueError(f"{count} samples hold {periods:g} tone periods; a whole number of 2 or more is needed")
+    m = round(periods)
+    top = int(np.floor(band * count / sample_rate))
+    power = spectrum(samples)
+    signal = power[m - 1:m + 2].sum()
+    noise_bins = [k for k in range(2, top + 1) if abs(k - m) > 1]
+    if not noise_bins:
+        raise ValueError("the band holds no bin outside the signal")
+    noise = power[noise_bins].sum()
+    if noise <= 0:
+        return float("inf")
+    return 10 * np.log10(signal / noise)
+
+
+def record(levels, settling=SETTLING, sample_rate=SAMPLE_RATE, tone=TONE):
+    """The longest record after the settling samples that holds whole tone periods."""
+    per_period = sample_rate / tone
+    usable = len(levels) - settling
+    periods = int(usable // per_period)
+    if periods < 2:
+        raise ValueError(f"{len(levels)} samples leave fewer than two tone periods after {settling} settling samples")
+    return np.asarray(levels[settling:settling + int(round(periods * per_period))])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="SNDR of the code stream a bench wrote")
+    parser.add_argument("table", help="logic table with p1, c2, c1, c0")
+    parser.add_argument("--plot", help="write the spectrum as a PNG here")
+    args = parser.parse_args(argv)
+
+    print(f"reading codes from {args.table}", flush=True)
+    stream, _ = codestream.read(args.table)
+    samples = record(codestream.level(stream))
+    print(f"record: {len(samples)} samples after {SETTLING} settling samples", flush=True)
+    wrdata.figure("samples", len(samples))
+    wrdata.figure("sndr_db", sndr(samples), digits=5)
+    if args.plot:
+        plot(samples, args.plot)
+    return 0
+
+
+def plot(samples, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    power = spectrum(samples)
+    window = np.hanning(len(samples) + 1)[:-1]
+    full_scale = (window.sum() / 2) ** 2
+    frequency = np.arange(len(power)) * SAMPLE_RATE / len(samples)
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.8)
+    axes.axvline(BAND, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS)")
+    axes.set_ylim(-160, 10)
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    print(f"spectrum written to {path}", flush=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
