@@ -1,7 +1,9 @@
 """SNDR of a code stream over the signal band"""
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -60,12 +62,16 @@ def record(levels, settling=SETTLING, sample_rate=SAMPLE_RATE, tone=TONE):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="SNDR of the code stream a bench wrote")
-    parser.add_argument("table", help="logic table with p1, c2, c1, c0")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--table", default="typ_logic.txt", help="logic table with p1, c2, c1, c0")
     parser.add_argument("--plot", help="write the spectrum as a PNG here")
     args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
+    table = Path(args.dir) / args.table
 
-    print(f"reading codes from {args.table}", flush=True)
-    stream, _ = codestream.read(args.table)
+    print(f"reading codes from {table}", flush=True)
+    stream, _ = codestream.read(table)
     samples = record(codestream.level(stream))
     print(f"record: {len(samples)} samples after {SETTLING} settling samples", flush=True)
     wrdata.figure("samples", len(samples))

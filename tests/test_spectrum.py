@@ -88,4 +88,4 @@ def test_flat_p1_fails(tmp_path):
 
 def test_missing_table_fails(tmp_path):
     with pytest.raises(wrdata.BadTable):
-        spectrum.main([str(tmp_path / "none.txt")])
+        spectrum.main(["--dir", str(tmp_path)])

@@ -1,0 +1,45 @@
+# WAVSTI build and runs
+
+CONFIG   := signoff/wavsti.toml
+COSIM    := build/cosim/wavsti_cosim.so
+RTL      := rtl/wavsti_ctrl.sv
+WRAPPER  := benches/cosim/wavsti_cosim.v
+RUNS     := build/signoff/wavsti.sim
+CORNERS  := slow_hot slow_cold fast_cold
+
+.PHONY: all cosim test typ corners mismatch lint clean
+
+all: cosim
+
+# Control logic as a shared library for d_cosim
+cosim: $(COSIM)
+
+$(COSIM): $(RTL) $(WRAPPER)
+	rm -rf build/cosim && mkdir -p build/cosim
+	cd build/cosim && ngspice -b -q vlnggen -- --timescale 1ns/1ps $(abspath $(RTL)) $(abspath $(WRAPPER)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+lint:
+	verilator --lint-only -Wall $(RTL)
+
+# Measurement tests, then the whole sign-off
+test: cosim
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+# Whole modulator at typical, with its spectrum
+typ: cosim
+	signoff sim $(CONFIG) typ --corner typ
+	python3 -m meas.spectrum --dir $(RUNS).typ/spec/typ/typ --plot doc/typ_spectrum.png
+
+# Whole modulator at the slow and fast corners
+corners: cosim
+	for corner in $(CORNERS); do signoff sim $(CONFIG) typ --corner $$corner || exit 1; done
+	for corner in typ $(CORNERS); do signoff sim $(CONFIG) dc --corner $$corner || exit 1; done
+
+# DC run over fixed-seed mismatch samples
+mismatch: cosim
+	signoff sim $(CONFIG) dc --corner typ --samples 5
+
+clean:
+	rm -rf build

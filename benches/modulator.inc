@@ -1,0 +1,52 @@
+* WAVSTI modulator harness
+
+.include ../ip/switches.spice
+.include ../ip/bias.spice
+.include ../ip/ota1.spice
+.include ../ip/ota2.spice
+.include ../ip/int1.spice
+.include ../ip/int2.spice
+.include ../ip/sar.spice
+.include ../ip/comparator.spice
+.include ../ip/phases.spice
+.include ../ip/wavsti.spice
+
+.param tick = 97.65625n
+.param sample = {16*tick}
+
+* supply
+VDD vdd 0 {vdd}
+
+* references through their source impedances
+VREFP refp_s 0 1.3
+RREFP refp_s vrefp 50
+VREFN refn_s 0 0.3
+RREFN refn_s vrefn 50
+VQP qp_s 0 {0.8 + 1/7}
+RQP qp_s vqp 50
+VQN qn_s 0 {0.8 - 1/7}
+RQN qn_s vqn 50
+VCM cm_s 0 0.8
+RCM cm_s vcm 50
+VCMI cmi_s 0 0.5
+RCMI cmi_s vcmi 50
+
+* clock and reset, 50 ohm with 1 ns edges
+VCLK clk_s 0 pulse(0 {vdd} 0 1n 1n {tick/2 - 1n} {tick})
+RCLK clk_s clk 50
+CCLK clk 0 20f
+VRST rst_s 0 pwl(0 0 20u 0 20.001u {vdd})
+RRST rst_s rstn 50
+CRST rstn 0 20f
+
+* control logic through d_cosim, with explicit bridge edges
+aadc [clk rstn cmpp cmpn valid] [dclk drstn dcmpp dcmpn dvalid] bridge_in
+adut [dclk drstn dcmpp dcmpn dvalid] [dp1 dp2 dp3 dp4 dd dsar db2 db1 db0 drst dc2 dc1 dc0] control
+adac [dp1 dp2 dp3 dp4 dd dsar db2 db1 db0 drst] [p1 p2r p3r p4r dr sarr b2 b1 b0 rstr] bridge_out
+acode [dc2 dc1 dc0] [c2 c1 c0] bridge_out
+.model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
+.model control d_cosim simulation="$ROOT/build/cosim/wavsti_cosim.so" delay=100p
+
+* modulator
+XDUT inp inn vrefp vrefn vqp vqn vcm vcmi p1 p2r p3r p4r dr sarr b2 b1 b0 rstr cmpp cmpn valid vdd 0 wavsti
