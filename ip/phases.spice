@@ -48,8 +48,8 @@ XI2 M Y VDD VSS wavsti_inv wn=3.36 wp=6.72
 .ends wavsti_drv
 
 * Phase generator
-.subckt wavsti_phases P1REQ P2REQ P3REQ P4REQ DREQ B2 B1 B0 RSTREQ
-+ P1 P1E P2 P2E P3E P3DP P3DN P4 CV QP2 QP1 QP0 QN2 QN1 QN0 RST VDD VSS
+.subckt wavsti_phases P1REQ P2REQ P3REQ P4REQ DREQ SARREQ B2 B1 B0 RSTREQ
++ P1 P1E P2 P2E P3E P3DP P3DN P4 CV QP2 QP1 QP0 QN2 QN1 QN0 SARGO RST VDD VSS
 
 * invert the requests
 XIP1 P1REQ P1B VDD VSS wavsti_inv
@@ -94,6 +94,12 @@ XNN1 CVB B1D QP1I QN1I VDD VSS wavsti_nor3
 XNP0 CVB B0B QN0I QP0I VDD VSS wavsti_nor3
 XNN0 CVB B0D QP0I QN0I VDD VSS wavsti_nor3
 
+* hold the first comparison until the bit switches have closed
+XISR SARREQ SARB VDD VSS wavsti_inv
+XDCV P1EI CVD VDD VSS wavsti_delay
+XICVD CVD CVDB VDD VSS wavsti_inv
+XNSG SARB CVDB SARGOI VDD VSS wavsti_nor2
+
 * drivers
 XO1 P1L P1 VDD VSS wavsti_drv
 XO1E P1EI P1E VDD VSS wavsti_drv
@@ -114,6 +120,8 @@ XOQN0 QN0I QN0 VDD VSS wavsti_drv
 XORB RSTREQ RSTB VDD VSS wavsti_inv
 XORS RSTB RSTI VDD VSS wavsti_inv
 XOR RSTI RST VDD VSS wavsti_drv
+XOSG1 SARGOI SARGOB VDD VSS wavsti_inv
+XOSG2 SARGOB SARGO VDD VSS wavsti_inv
 
 * wiring to the blocks
 CW1 P1 VSS 20f

@@ -41,7 +41,9 @@ module wavsti_ctrl (
         if (!RST_N) tick <= 4'd0;
         else        tick <= tick_next;
 
-    // Start at a sample boundary; the first sample after reset only integrates its input
+    // Start at a sample boundary. The first sample after reset only tracks the
+    // input on the SAR array; the integrators stay shorted until the first
+    // conversion, so both loop states start from zero.
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) begin
             running    <= 1'b0;
@@ -64,7 +66,7 @@ module wavsti_ctrl (
             P4         <= 1'b0;
             sar_window <= 1'b0;
         end else begin
-            RST        <= !(reset_sync[1] && (running || tick_next == 4'd0));
+            RST        <= !(reset_sync[1] && (tick_next == 4'd0 ? running : converting));
             P1         <= reset_sync[1] && (running || tick_next == 4'd0) && tick_next < 4'd2;
             P2         <= !(reset_sync[1] && (running || tick_next == 4'd0) && tick_next < 4'd2);
             P3         <= reset_sync[1] && converting && tick_next >= 4'd2 && !tick_next[0];
