@@ -3,7 +3,7 @@ WAVSTI comparator testbench
 .include ../ip/comparator.spice
 
 .param period=64n t0=100n ncyc=200 span=40m
-.param ramp_on=1 trim=0 alt=1.2m
+.param ramp_on=1 trim=0 alt=1.25m
 
 * supply and bias
 VDD vdd 0 {vdd}

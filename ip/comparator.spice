@@ -58,3 +58,21 @@ CLP LP VSS 2f
 CLN LN VSS 2f
 
 .ends wavsti_cmp
+
+* SAR delay cell: a current-starved inverter delays the rising edge of OUT,
+* and a plain pull-up makes its falling edge fast.
+.subckt wavsti_sardly IN OUT NB VDD VSS
+
+* starved inverter
+XMP slow IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ resets the ramp in under 0.2 ns
+XMN slow IN tail VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS tail NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one NB_CMP unit, 5 uA at typ
+
+* ramp capacitance
+XMC VSS slow VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF, 1.6 ns at typ with the inverter
+
+* output inverter
+XOP OUT slow VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the comparator clock
+XON OUT slow VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.ends wavsti_sardly
