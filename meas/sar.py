@@ -105,6 +105,15 @@ def signs(runs):
     return wrong, disagree
 
 
+def reach(times, moved, level):
+    """First time, interpolated, at which a normalised step reaches level."""
+    index = int(np.argmax(moved >= level))
+    if index == 0:
+        return times[0]
+    fraction = (level - moved[index - 1]) / (moved[index] - moved[index - 1])
+    return times[index - 1] + fraction * (times[index] - times[index - 1])
+
+
 def settling(run, share=0.05):
     """Time constant and time to settle within share, after a code change."""
     time, wave, edge = run["time"], run["wave"], run["change"]
@@ -116,8 +125,8 @@ def settling(run, share=0.05):
     after = (time >= edge) & (time <= run["read"])
     moved = (wave[after] - start) / step
     times = time[after]
-    t10 = times[np.argmax(moved >= 0.1)]
-    t63 = times[np.argmax(moved >= 1 - np.exp(-1))]
+    t10 = reach(times, moved, 0.1)
+    t63 = reach(times, moved, 1 - np.exp(-1))
     outside = np.nonzero(np.abs(1 - moved) > share)[0]
     settled = times[outside[-1] + 1] if len(outside) else times[0]
     return (t63 - t10) / 0.895, settled - edge
