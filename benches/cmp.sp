@@ -2,14 +2,15 @@ WAVSTI comparator testbench
 
 .include ../ip/comparator.spice
 
-.param period=64n t0=100n ncyc=200 span=40m
+.param period=40n t0=100n ncyc=120 span=30m
 .param ramp_on=1 trim=0 alt=1.25m
+.csparam period={period} t0={t0} stop={t0+2*ncyc*period}
 
 * supply and bias
 VDD vdd 0 {vdd}
 VCM vcm0 0 0.8
 RCM vcm0 vcm 1k
-INB vdd nb 5u
+INB 0 nb 5u
 XNB nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clock, high for half a period
@@ -49,16 +50,16 @@ set wr_vecnames
 save clk inp inn outp outn valid vd vdd i(VDD)
 
 * run the ramp and write its table
-tran 0.1n 25.7u 0 1n
+tran 0.1n $&stop 0 1n
 wrdata cmp_ramp.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(valid) v(vd) i(VDD)
 
 * trim the source to the first flip, then alternate about it
 let vhalf = v(vdd)[0]/2
 meas tran tflip when v(outp)=$&vhalf rise=1
-let nedge = floor((tflip - 100n)/64n)
+let nedge = floor((tflip - t0)/period)
 let vdiff = v(inp) - v(inn)
-let tbefore = 100n + (nedge - 1)*64n - 0.5n
-let tafter = 100n + nedge*64n - 0.5n
+let tbefore = t0 + (nedge - 1)*period - 0.5n
+let tafter = t0 + nedge*period - 0.5n
 meas tran vbefore find vdiff at=$&tbefore
 meas tran vafter find vdiff at=$&tafter
 let vtrim = (vbefore + vafter)/2
@@ -66,7 +67,8 @@ echo trim_source = $&vtrim
 alterparam ramp_on = 0
 alterparam trim = $&vtrim
 reset
-tran 0.1n 2.66u 0 1n
+let flipstop = t0 + 40*period
+tran 0.1n $&flipstop 0 1n
 wrdata cmp_flip.txt v(clk) v(inp) v(inn) v(outp) v(outn) v(valid) v(vd) i(VDD)
 .endc
 .end

@@ -83,12 +83,10 @@ let k = 0
 while k < runs
   let sum = 2*(codes[k] - 4)/7 + 0.03*(2*above[k] - 1)
   let laterval = codes[k]
-  let tmax = 1n
   if k eq runs - 1
     let sum = 0.1
     let laterval = 2
-    let tmax = 20p
-  end
+    end
   let uval = sum*(mixes[k] eq 0) + sum/2*(mixes[k] eq 3)
   let v1val = sum/2*(mixes[k] eq 1) + sum/8*(mixes[k] eq 3)
   let v2val = sum*(mixes[k] eq 2) + sum/4*(mixes[k] eq 3)
@@ -99,7 +97,7 @@ while k < runs
   alterparam code = $&codeval
   alterparam later = $&laterval
   reset
-  tran 0.2n 1760n 0 $&tmax
+  tran 0.2n 1760n 0 1n
   let index = k + 1
   wrdata sar_{$&index}.txt v(topp) v(topn) v(cv) v(clk) v(qp2) v(qp1) v(qp0) v(qn2) v(qn1) v(qn0) v(up) v(un) v(v1p) v(v1n) v(v2p) v(v2n) v(outp) v(outn)
   let k = k + 1
