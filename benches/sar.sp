@@ -70,7 +70,7 @@ CLV valid 0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save topp topn cv clk qp2 qp1 qp0 qn2 qn1 qn0 up un v1p v1n v2p v2n outp outn
+save topp topn cv clk qp2 qp1 qp0 qn2 qn1 qn0 up un v1p v1n v2p v2n vqp vqn outp outn
 
 * Place S 30 mV either side of each threshold (2/7)(B - 4), from U alone,
 * V1 alone, V2 alone or all three in turn. The last run changes the code
@@ -99,7 +99,7 @@ while k < runs
   reset
   tran 0.2n 1760n 0 1n
   let index = k + 1
-  wrdata sar_{$&index}.txt v(topp) v(topn) v(cv) v(clk) v(qp2) v(qp1) v(qp0) v(qn2) v(qn1) v(qn0) v(up) v(un) v(v1p) v(v1n) v(v2p) v(v2n) v(outp) v(outn)
+  wrdata sar_{$&index}.txt v(topp) v(topn) v(cv) v(clk) v(qp2) v(qp1) v(qp0) v(qn2) v(qn1) v(qn0) v(up) v(un) v(v1p) v(v1n) v(v2p) v(v2n) v(vqp) v(vqn) v(outp) v(outn)
   let k = k + 1
 end
 .endc

@@ -9,7 +9,8 @@ import numpy as np
 from meas import wrdata
 from meas.offset import crossings
 
-# the threshold of trial code B lies at S = (B - 4) Vq with Vq = 2 Vr / 7
+# The threshold of trial code B lies at S = (B - 4) Vq, with Vq = VQP - VQN
+# nominally 2 Vr / 7. Thresholds are judged against the references as read.
 VR = 1.0
 STEP = 2 * VR / 7
 
@@ -17,7 +18,7 @@ STEP = 2 * VR / 7
 GUARD = 2e-9
 
 BIT_LINES = ["v(qp2)", "v(qp1)", "v(qp0)", "v(qn2)", "v(qn1)", "v(qn0)"]
-PORTS = ["v(up)", "v(un)", "v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)"]
+PORTS = ["v(up)", "v(un)", "v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)", "v(vqp)", "v(vqn)"]
 
 
 def conversion(path):
@@ -65,6 +66,7 @@ def conversion(path):
     return {
         "sum": total,
         "code": code,
+        "step": pair("v(vqp)", "v(vqn)", read),
         "top": at("v(topp)", read) - at("v(topn)", read),
         "decision": 1 if pair("v(outp)", "v(outn)", ends[-1] - 1e-9) > 0 else -1,
         "change": changes.min() if len(changes) else None,
@@ -89,7 +91,8 @@ def thresholds(runs):
         if slope >= 0:
             raise wrdata.BadTable(f"code {code}: the top voltage rises with S")
         crossing = low["sum"] - low["top"] / slope
-        results[code] = {"threshold": crossing, "ideal": (code - 4) * STEP, "gain": -4 * slope}
+        ideal = (code - 4) * (low["step"] + high["step"]) / 2
+        results[code] = {"threshold": crossing, "ideal": ideal, "gain": -4 * slope}
     return results
 
 
@@ -99,7 +102,7 @@ def signs(runs):
     for run in runs:
         if run["change"] is not None:
             continue
-        expected = 1 if run["sum"] < (run["code"] - 4) * STEP else -1
+        expected = 1 if run["sum"] < (run["code"] - 4) * run["step"] else -1
         wrong += int(np.sign(run["top"]) != expected)
         disagree += int(run["decision"] != np.sign(run["top"]))
     return wrong, disagree

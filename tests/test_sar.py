@@ -44,6 +44,8 @@ def write_run(path, total, code, later=None, gain=0.9, shift=0.0, tau=0.1e-9, de
     columns.update({"v(up)": 0.8 + total / 2 + 0 * time, "v(un)": 0.8 - total / 2 + 0 * time})
     for name in ["v(v1p)", "v(v1n)", "v(v2p)", "v(v2n)"]:
         columns[name] = 0.8 + 0 * time
+    columns["v(vqp)"] = 0.8 + sar.STEP / 2 + 0 * time
+    columns["v(vqn)"] = 0.8 - sar.STEP / 2 + 0 * time
     decision = np.where(top > 0, VDD, 0.0)
     columns["v(outp)"] = decision
     columns["v(outn)"] = VDD - decision
