@@ -28,3 +28,7 @@ The latch PMOS were changed to low-Vt devices, which lifts the metastable
 level to 0.80 V at slow_cold and 0.96 V at typ. The buffers were skewed to
 trip near 0.57 V. VALID also needs the latch output to agree with the node
 that fell.
+
+**Comparator current read 5 uA too high.** The cmp testbench first fed its
+NB_CMP diode from the supply source that it measures. The diode is now fed
+from ground, so the supply current is the comparator's own.
