@@ -1,0 +1,70 @@
+* WAVSTI OTA2
+
+.subckt wavsti_ota2 INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS
+
+* tail bias, low overdrive
+* A PB mirror has 0.45 V of saturation voltage at slow_cold, which leaves the
+* tail no room under the input pair at 1.6 V, so the tail mirrors a wide local diode.
+xmb1 nb PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from PB
+xmb2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb3 pt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb4 pt pt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.15 V overdrive
+
+* first stage, 10 uA
+xmt tail pt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 x xmb4
+xm1p xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion, fits VCMI = 0.5 V
+xm1n xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* first-stage loads, common mode held through the resistor pair
+xm3p xp lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm3n xn lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr3p xp lg VSS sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kohm, sets the first-stage gain
+xr3n xn lg VSS sky130_fd_pr__res_high_po w=0.35 l=230
+
+* second stage, 40 uA a side
+xm5p OUTP xp VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm6p at typical
+xm5n OUTN xn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm6p OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 PB units, all under CMFB
+xm6n OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* Miller compensation with nulling resistor
+xrzp xp zp VSS sky130_fd_pr__res_high_po w=0.69 l=5 $ about 3 kohm
+xrzn xn zn VSS sky130_fd_pr__res_high_po w=0.69 l=5
+xccp zp OUTP sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF
+xccn zn OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+cbccp OUTP VSS 30f
+cbccn OUTN VSS 30f
+
+* common-mode sense capacitors
+xcmp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF
+xcmn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+cbcmp OUTP VSS 5f
+cbcmn OUTN VSS 5f
+
+* refresh capacitors: VCM to PB in P1, across the sense capacitors in P2
+xcsp csip csop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
+xcsn csin cson sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+cbcsp csop VSS 2.5f
+cbcsn cson VSS 2.5f
+
+* boosted switch gates
+xboost1 P1 g1 VCM VDD VSS wavsti_boost
+xboost2 P2 g2 VCM VDD VSS wavsti_boost
+xboostr RST gr VCM VDD VSS wavsti_boost
+
+* refresh switches
+xs1a csop g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1b cson g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1c csip g1 PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1d csin g1 PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2a csop g2 OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2b cson g2 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2c csip g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2d csin g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset: outputs to VCM, CMFB node to PB
+xsra OUTP gr VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsrb OUTN gr VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsrc cmfb gr PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+.ends wavsti_ota2

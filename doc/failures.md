@@ -3,3 +3,12 @@
 ## Bias
 
 - The start-up pull-up drew 0.5 uA at typical and 1.0 uA at fast_cold for as long as the chip was powered. Its gate was tied to VSS, so the long PMOS was always fully on. Its gate now sits on the core's NMOS gate node, which turns it nearly off once the reference runs (37 nA at typical, 0.12 uA at fast_cold).
+
+## OTA2
+
+- At slow_cold and 1.6 V the OTA tail, mirrored straight from PB_OTA2, had no saturation margin left under the input pair (0.45 V of saturation voltage against about 0.46 V of drain-source voltage at VCMI = 0.5 V). The tail now mirrors a wide local diode with about 0.2 V of saturation voltage, fed from PB_OTA2 through one NMOS mirror.
+- The output common mode settled 70 mV below VCM at typical. The switched-capacitor CMFB has no gain of its own, so the output moves by the current mismatch between the second-stage NMOS driver and the PMOS load divided by the load's transconductance. The driver was narrowed to match the load at typical, and the whole load is now under CMFB control, which halves the remaining error at the corners.
+
+## Integrator 2
+
+- V2 grew by only 0.94 of each V1 step, and the virtual grounds sat at 0.07 V instead of VCMI. In P2 the CS2 bottom plates were shorted to each other rather than to VCM, so nothing set the common mode of the virtual grounds, and the charge kicked in when the sampling switches open pulled it down every period. The bottom plates now go to VCM in P2, and RST ties the virtual grounds to VCMI.
