@@ -45,7 +45,16 @@ lxgb xgb vcmi 1t
 lop outp vcm 1t
 lon outn vcm 1t
 lcmfb xota.cmfb pb2 1t
-lbot xnet.bp vcm 1t
+
+* charge of each gate booster's capacitor, which a DC solution does not hold
+vkb1 xnet.xboost2.top kb1 {vdd}
+lkb1 kb1 xnet.xboost2.bot 1t
+vkb2 xota.xboost1.top kb2 {vdd}
+lkb2 kb2 xota.xboost1.bot 1t
+vkb3 xota.xboost2.top kb3 {vdd}
+lkb3 kb3 xota.xboost2.bot 1t
+vkb4 xota.xboostr.top kb4 {vdd}
+lkb4 kb4 xota.xboostr.bot 1t
 
 * load of P2: the SAR's 2C a side, removed in P1
 rsarp outp sarp 1
@@ -61,6 +70,66 @@ csarbn sarn 0 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* saturation margin of the OTA2 branches (P2 configuration)
+op
+let worst = 10
+let margin = abs(@m.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "xmb1 margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xmb3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmb3.msky130_fd_pr__nfet_01v8[vdsat])
+echo "xmb3 margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "xmt margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "xm1p margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "xm1n margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8[vdsat])
+echo "xm3p margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8[vdsat])
+echo "xm3n margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8[vdsat])
+echo "xm5p margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8[vdsat])
+echo "xm5n margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm6p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm6p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "xm6p margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+let margin = abs(@m.xota.xm6n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm6n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+echo "xm6n margin $&margin V"
+if margin < worst
+  let worst = margin
+end
+echo "ota_sat_margin_v = $&worst"
 
 * P2 configuration: inject voltage, then current
 alter @vza[acmag] = 0.5
