@@ -2,57 +2,59 @@
 
 .subckt wavsti_ota2 INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS
 
-* tail bias, low overdrive
-* A PB mirror has 0.45 V of saturation voltage at slow_cold, which leaves the
-* tail no room under the input pair at 1.6 V, so the tail mirrors a wide local diode.
-xmb1 nb PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from PB
-xmb2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb3 pt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4 pt pt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.15 V overdrive
+* bias the tail from a wide local diode
+* A straight PB mirror has 0.45 V of saturation voltage at slow_cold, which
+* leaves the tail no margin under the input pair at 1.6 V and VCMI = 0.5 V.
+xmb1 nb PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a PB unit, 5 uA
+xmb2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit
+xmb3 pt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmb2
+xmb4 pt pt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.2 V saturation voltage
 
-* first stage, 10 uA
+* input stage, 10 uA
 xmt tail pt VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2 x xmb4
-xm1p xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion, fits VCMI = 0.5 V
-xm1n xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm1p xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near weak inversion for VCMI = 0.5 V
+xm1n xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xm1p
 
-* first-stage loads, common mode held through the resistor pair
-xm3p xp lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm3n xn lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xr3p xp lg VSS sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kohm, sets the first-stage gain
-xr3n xn lg VSS sky130_fd_pr__res_high_po w=0.35 l=230
+* hold the first-stage common mode through the resistor pair
+xm3p xp lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.7 V at xp, room for xm1p
+xm3n xn lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xm3p
+xr3p xp lg VSS sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kohm sets the first-stage gain
+xr3n xn lg VSS sky130_fd_pr__res_high_po w=0.35 l=230 $ as xr3p
 
-* second stage, 40 uA a side
-xm5p OUTP xp VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm6p at typical
-xm5n OUTN xn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output stage, 41 uA a side
+xm5p OUTP xp VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries what xm6p gives at typical
+xm5n OUTN xn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xm5p
 xm6p OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 PB units, all under CMFB
-xm6n OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xm6n OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xm6p
 
-* Miller compensation with nulling resistor
-xrzp xp zp VSS sky130_fd_pr__res_high_po w=0.69 l=5 $ about 3 kohm
-xrzn xn zn VSS sky130_fd_pr__res_high_po w=0.69 l=5
-xccp zp OUTP sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF
-xccn zn OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+* compensate: Miller capacitor and nulling resistor
+xrzp xp zp VSS sky130_fd_pr__res_high_po w=0.69 l=5 $ 2.9 kohm, zero above the crossover
+xrzn xn zn VSS sky130_fd_pr__res_high_po w=0.69 l=5 $ as xrzp
+xccp zp OUTP sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, 9 MHz crossover in P2
+xccn zn OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ as xccp
 cbccp OUTP VSS 30f
 cbccn OUTN VSS 30f
 
-* common-mode sense capacitors
-xcmp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF
-xcmn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+* sense the output common mode
+xcmp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF, small against the 0.5 pF load
+xcmn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ as xcmp
 cbcmp OUTP VSS 5f
 cbcmn OUTN VSS 5f
 
-* refresh capacitors: VCM to PB in P1, across the sense capacitors in P2
-xcsp csip csop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF
-xcsn csin cson sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* refresh: VCM - PB in P1, across the sense capacitors in P2
+xcsp csip csop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, half the sense capacitor
+xcsn csin cson sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ as xcsp
 cbcsp csop VSS 2.5f
 cbcsn cson VSS 2.5f
 
-* boosted switch gates
+* boost the switch gates
+* Every switch here sits on a node between 0.6 and 1.1 V, where a plain
+* NMOS has no overdrive left at slow_cold and 1.6 V.
 xboost1 P1 g1 VCM VDD VSS wavsti_boost
 xboost2 P2 g2 VCM VDD VSS wavsti_boost
 xboostr RST gr VCM VDD VSS wavsti_boost
 
-* refresh switches
+* refresh switches, minimum size: 6 kohm at worst moves 50 fF in 0.3 ns
 xs1a csop g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1b cson g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs1c csip g1 PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -63,7 +65,7 @@ xs2c csip g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 xs2d csin g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset: outputs to VCM, CMFB node to PB
-xsra OUTP gr VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsra OUTP gr VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks the few uA of load mismatch
 xsrb OUTN gr VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsrc cmfb gr PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
