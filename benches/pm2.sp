@@ -27,26 +27,27 @@ rrst rsts rst 50
 rv1p vcm inp 200
 rv1n vcm inn 200
 
-* integrator 2, broken at the OTA inputs
-xnet inp inn outp outn yga ygb vcm vcmi p1 p1e p2 rst vdd 0 wavsti_int2_net
-xota xgb xga outp outn vcm pb2 p1 p2 rst vdd 0 wavsti_ota2
+* integrator 2, broken at the OTA outputs by a Tian probe driven in antiphase
+* One run injects a series voltage and one a shunt current, and the two give
+* the differential return ratio whatever the impedances at the break. The CMFB
+* senses the OTA outputs ahead of the break, so it stays closed.
+xota vgb vga outpa outna vcm pb2 p1 p2 rst vdd 0 wavsti_ota2
+xnet inp inn outpb outnb vga vgb vcm vcmi p1 p1e p2 rst vdd 0 wavsti_int2_net
+vprobep outpb outpa dc 0 ac 0
+vproben outnb outna dc 0 ac 0
+iprobep 0 outpa dc 0 ac 0
+iproben 0 outna dc 0 ac 0
 
-* differential injection: series voltage, then shunt current
-vza xga yga dc 0 ac 0
-vzb xgb ygb dc 0 ac 0
-iza 0 xga dc 0 ac 0
-izb 0 xgb dc 0 ac 0
-
-* operating point of the switched-capacitor nodes
-* Inductors of 1 TH give each node that holds only charge the DC value that the
-* clocked circuit settles to; they are open circuits at every frequency analysed.
-lxga xga vcmi 1t
-lxgb xgb vcmi 1t
-lop outp vcm 1t
-lon outn vcm 1t
+* hold the DC that the switching sets
+* Inductors of 1 TH give each node that holds only charge its settled DC
+* value, and are open at every frequency analysed.
+lvga vga vcmi 1t
+lvgb vgb vcmi 1t
+loutp outpa vcm 1t
+loutn outna vcm 1t
 lcmfb xota.cmfb pb2 1t
 
-* charge of each gate booster's capacitor, which a DC solution does not hold
+* hold the charge of each gate booster's capacitor
 vkb1 xnet.xboost2.top kb1 {vdd}
 lkb1 kb1 xnet.xboost2.bot 1t
 vkb2 xota.xboost1.top kb2 {vdd}
@@ -56,15 +57,19 @@ lkb3 kb3 xota.xboost2.bot 1t
 vkb4 xota.xboostr.top kb4 {vdd}
 lkb4 kb4 xota.xboostr.bot 1t
 
-* load of P2: the SAR's 2C a side, removed in P1
-rsarp outp sarp 1
-rsarn outn sarn 1
-xsarp1 sarp vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xsarp2 sarp vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xsarn1 sarn vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xsarn2 sarn vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* load the outputs with the SAR's 2C a side, tracking in P2 only
+* The tracking switch is the kit device with its gate at the bootstrap level.
+vtrack track 0 {0.8 + 0.9*vdd}
+xtrackp outpb track sarp 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtrackn outnb track sarn 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xsarp1 vcm sarp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsarp2 vcm sarp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsarn1 vcm sarn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xsarn2 vcm sarn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 csarbp sarp 0 5f
 csarbn sarn 0 5f
+cwsarp outpb 0 20f
+cwsarn outnb 0 20f
 
 .control
 set num_threads=1
@@ -131,45 +136,33 @@ if margin < worst
 end
 echo "ota_sat_margin_v = $&worst"
 
-* P2 configuration: inject voltage, then current
-alter @vza[acmag] = 0.5
-alter @vzb[acmag] = 0.5
-alter @vza[acphase] = 180
-ac dec 20 1k 1g
-alter @vza[acmag] = 0
-alter @vzb[acmag] = 0
-alter @iza[acmag] = 0.5
-alter @izb[acmag] = 0.5
-alter @iza[acphase] = 180
-ac dec 20 1k 1g
+* loop in each configuration: voltage injection, then current injection
+foreach configuration 2 1
+  alter @vprobep[acmag] = 0.5
+  alter @vproben[acmag] = 0.5
+  alter @vproben[acphase] = 180
+  alter @iprobep[acmag] = 0
+  alter @iproben[acmag] = 0
+  ac dec 20 1k 1g
+  let tv = -(v(outpa) - v(outna))/(v(outpb) - v(outnb))
+  set voltage_plot = $curplot
+  alter @vprobep[acmag] = 0
+  alter @vproben[acmag] = 0
+  alter @iprobep[acmag] = 0.5
+  alter @iproben[acmag] = 0.5
+  alter @iproben[acphase] = 180
+  ac dec 20 1k 1g
+  let into_load = i(vproben) - i(vprobep)
+  let into_driver = 1 + i(vprobep) - i(vproben)
+  let ti = into_driver/into_load
+  let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
+  wrdata loop_p{$configuration}.txt t
 
-* combine the two (Middlebrook) and write T
-let tv = -(ac1.v(ygb) - ac1.v(yga))/(ac1.v(xgb) - ac1.v(xga))
-let ir = ac2.i(vzb) - ac2.i(vza)
-let ti = ir/(1 - ir)
-let t = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_p2.txt t
-
-* P1 configuration: CS2 off the virtual grounds, no SAR load
-alter vp1 dc = $&vdd
-alter vp1e dc = $&vdd
-alter vp2 dc = 0
-alter rsarp = 1e12
-alter rsarn = 1e12
-alter @iza[acmag] = 0
-alter @izb[acmag] = 0
-alter @vza[acmag] = 0.5
-alter @vzb[acmag] = 0.5
-ac dec 20 1k 1g
-alter @vza[acmag] = 0
-alter @vzb[acmag] = 0
-alter @iza[acmag] = 0.5
-alter @izb[acmag] = 0.5
-ac dec 20 1k 1g
-let tv = -(ac3.v(ygb) - ac3.v(yga))/(ac3.v(xgb) - ac3.v(xga))
-let ir = ac4.i(vzb) - ac4.i(vza)
-let ti = ir/(1 - ir)
-let t = (tv*ti - 1)/(tv + ti + 2)
-wrdata loop_p1.txt t
+  * switch to P1: CS2 off the virtual grounds, SAR not tracking
+  alter vp1 dc = $&vdd
+  alter vp1e dc = $&vdd
+  alter vp2 dc = 0
+  alter vtrack dc = 0
+end
 .endc
 .end
