@@ -104,22 +104,22 @@ echo "xm1n margin $&margin V"
 if margin < worst
   let worst = margin
 end
-let margin = abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "xm3p margin $&margin V"
 if margin < worst
   let worst = margin
 end
-let margin = abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "xm3n margin $&margin V"
 if margin < worst
   let worst = margin
 end
-let margin = abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "xm5p margin $&margin V"
 if margin < worst
   let worst = margin
 end
-let margin = abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8[vdsat])
+let margin = abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 echo "xm5n margin $&margin V"
 if margin < worst
   let worst = margin

@@ -16,14 +16,14 @@ xm1p xp INP tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd
 xm1n xn INN tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xm1p
 
 * hold the first-stage common mode through the resistor pair
-xm3p xp lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.7 V at xp, room for xm1p
-xm3n xn lg VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xm3p
+xm3p xp lg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ lvt holds xp near 0.6 V, room for xm1p when fast and hot
+xm3n xn lg VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ as xm3p
 xr3p xp lg VSS sky130_fd_pr__res_high_po w=0.35 l=230 $ 230 kohm sets the first-stage gain
 xr3n xn lg VSS sky130_fd_pr__res_high_po w=0.35 l=230 $ as xr3p
 
 * output stage, 41 uA a side
-xm5p OUTP xp VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ carries what xm6p gives at typical
-xm5n OUTN xn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xm5p
+xm5p OUTP xp VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mirrors xm3p, carries what xm6p gives at typical
+xm5n OUTN xn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ as xm5p
 xm6p OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 4 PB units, all under CMFB
 xm6n OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xm6p
 
@@ -52,7 +52,17 @@ cbcsn cson VSS 2.5f
 * NMOS has no overdrive left at slow_cold and 1.6 V.
 xboost1 P1 g1 VCM VDD VSS wavsti_boost
 xboost2 P2 g2 VCM VDD VSS wavsti_boost
-xboostr RST gr VCM VDD VSS wavsti_boost
+xboostr rp2 gr VCM VDD VSS wavsti_boost
+
+* clock the reset booster with P2
+* RST is high from power-up, so a booster fed with RST alone would never have
+* charged its capacitor. Its switches now act in every P2 of the reset.
+xnandp1 nr RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one inverter
+xnandp2 nr P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnandn1 nr RST ns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnandn2 ns P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinvp rp2 nr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the booster input
+xinvn rp2 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * refresh switches, minimum size: 6 kohm at worst moves 50 fF in 0.3 ns
 xs1a csop g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -65,8 +75,8 @@ xs2c csip g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 xs2d csin g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reset: outputs to VCM, CMFB node to PB
-xsra OUTP gr VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks the few uA of load mismatch
-xsrb OUTN gr VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsrc cmfb gr PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsra OUTP gr VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the few uA of load mismatch
+xsrb OUTN gr VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsra
+xsrc cmfb gr PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives gate charge only
 
 .ends wavsti_ota2
