@@ -146,6 +146,11 @@ foreach configuration 2 1
   ac dec 20 1k 1g
   let tv = -(v(outpa) - v(outna))/(v(outpb) - v(outnb))
   set voltage_plot = $curplot
+  if $configuration = 2
+    let gain = db((v(outpa) - v(outna))/(v(vgb) - v(vga)))
+    let gain_low = gain[0]
+    echo "ota_gain_db = $&gain_low"
+  end
   alter @vprobep[acmag] = 0
   alter @vproben[acmag] = 0
   alter @iprobep[acmag] = 0.5
