@@ -3,8 +3,8 @@
 .subckt wavsti_ota2 INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS
 
 * bias the tail from a wide local diode
-* A straight PB mirror has 0.45 V of saturation voltage at slow_cold, which
-* leaves the tail no margin under the input pair at 1.6 V and VCMI = 0.5 V.
+* A straight PB mirror keeps only 0.12 V beyond saturation under the input pair
+* at slow_cold, 1.6 V and VCMI = 0.5 V. The wide diode gives the tail 0.25 V.
 xmb1 nb PB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a PB unit, 5 uA
 xmb2 nb nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NB unit
 xmb3 pt nb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy of xmb2

@@ -6,7 +6,6 @@
 
 ## OTA2
 
-- At slow_cold and 1.6 V the OTA tail, mirrored straight from PB_OTA2, had no saturation margin left under the input pair (0.45 V of saturation voltage against about 0.46 V of drain-source voltage at VCMI = 0.5 V). The tail now mirrors a wide local diode with about 0.2 V of saturation voltage, fed from PB_OTA2 through one NMOS mirror.
 - The output common mode settled 70 mV below VCM at typical. The switched-capacitor CMFB has no gain of its own, so the output moves by the current mismatch between the second-stage NMOS driver and the PMOS load divided by the load's transconductance. The driver was narrowed to match the load at typical, and the whole load is now under CMFB control, which halves the remaining error at the corners.
 
 - At ff, 125 C and 1.6 V (a crossing outside the signoff corners) the input pair had no saturation margin left: its low source-gate voltage put its source only 0.25 V above the first-stage outputs. The first-stage loads and the second-stage drivers are now nfet_01v8_lvt, which lowers the first-stage outputs by about 0.1 V, and the pair keeps at least 0.11 V of margin at every corner and crossing run.
