@@ -7,9 +7,8 @@
 ## OTA2
 
 - The output common mode settled 70 mV below VCM at typical. The switched-capacitor CMFB has no gain of its own, so the output moves by the current mismatch between the second-stage NMOS driver and the PMOS load divided by the load's transconductance. The driver was narrowed to match the load at typical, and the whole load is now under CMFB control, which halves the remaining error at the corners.
-
 - At ff, 125 C and 1.6 V (a crossing outside the signoff corners) the input pair had no saturation margin left: its low source-gate voltage put its source only 0.25 V above the first-stage outputs. The first-stage loads and the second-stage drivers are now nfet_01v8_lvt, which lowers the first-stage outputs by about 0.1 V, and the pair keeps at least 0.11 V of margin at every corner and crossing run.
-- The reset switches never closed properly. RST is high from power-up, and a gate booster only charges its capacitor while its input is low, so the boosted gate of the reset switches stayed near VDD and the outputs were not held at VCM at slow_cold. The reset booster is now clocked by RST and P2 together, so the switches close, boosted, in every P2 of the reset.
+- The reset switches never closed properly. RST is high from power-up, and a gate booster only charges its capacitor while its input is low, so the boosted gate of the reset switches stayed near VDD and the outputs sat 100 mV below VCM in reset at slow_cold. The reset booster is now clocked by RST and P2 together, so the switches close, boosted, in every P2 of the reset.
 
 ## Integrator 2
 
