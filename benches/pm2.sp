@@ -79,58 +79,22 @@ set wr_vecnames
 * saturation margin of the OTA2 branches (P2 configuration)
 op
 let worst = 10
-let margin = abs(@m.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmb1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmb1 margin $&margin V"
-if margin < worst
-  let worst = margin
+foreach device xmb1 xmt xm1p xm1n xm6p xm6n
+  let margin = abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  echo "$device margin $&margin V"
+  if margin < worst
+    let worst = margin
+  end
+end
+foreach device xm3p xm3n xm5p xm5n
+  let margin = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+  echo "$device margin $&margin V"
+  if margin < worst
+    let worst = margin
+  end
 end
 let margin = abs(@m.xota.xmb3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xota.xmb3.msky130_fd_pr__nfet_01v8[vdsat])
 echo "xmb3 margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xmt.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xmt margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xm1p margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm1n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm1n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xm1n margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm3p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-echo "xm3p margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm3n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-echo "xm3n margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm5p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-echo "xm5p margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xota.xm5n.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-echo "xm5n margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm6p.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm6p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xm6p margin $&margin V"
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xota.xm6n.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xota.xm6n.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-echo "xm6n margin $&margin V"
 if margin < worst
   let worst = margin
 end

@@ -19,28 +19,21 @@ vsense sense 0 0
 set num_threads=1
 
 * print the operating point at full supply
+* Only the branches that are not diodes can leave saturation.
 op
 show m : id vds vdsat
 let worst = 10
-let margin = abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < worst
-  let worst = margin
+foreach device xmp1 xmp3
+  let margin = abs(@m.xbias.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+  if margin < worst
+    let worst = margin
+  end
 end
-let margin = abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xbias.xmp3.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn2.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xbias.xmn4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn4.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < worst
-  let worst = margin
-end
-let margin = abs(@m.xbias.xmn5.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.xmn5.msky130_fd_pr__nfet_01v8[vdsat])
-if margin < worst
-  let worst = margin
+foreach device xmn2 xmn4 xmn5
+  let margin = abs(@m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xbias.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
+  if margin < worst
+    let worst = margin
+  end
 end
 echo "sat_margin_v = $&worst"
 let kick = abs(@m.xbias.xms3.msky130_fd_pr__nfet_01v8[id])*1e9
