@@ -74,9 +74,12 @@ xs2b cson g2 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12
 xs2c csip g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2d csin g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* reset: outputs to VCM, CMFB node to PB
+* reset: outputs to VCM, CMFB node to PB, first stage shorted
+* Without the first-stage short the offset drives tens of uA of differential
+* current through the output switches, and V2 leaves reset 0.1 V off zero.
 xsra OUTP gr VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the few uA of load mismatch
 xsrb OUTN gr VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsra
+xsrd xp RST xn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10 kohm against 115 kohm at xp
 xsrc cmfb gr PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives gate charge only
 
 .ends wavsti_ota2

@@ -13,3 +13,4 @@
 ## Integrator 2
 
 - V2 grew by only 0.94 of each V1 step, and the virtual grounds sat at 0.07 V instead of VCMI. In P2 the CS2 bottom plates were shorted to each other rather than to VCM, so nothing set the common mode of the virtual grounds, and the charge kicked in when the sampling switches open pulled it down every period. The bottom plates now go to VCM in P2, and RST ties the virtual grounds to VCMI.
+- With mismatch (two fixed-seed samples at typical) V2 left reset as far as 97 mV from zero. The OTA offset, with both inputs tied to VCMI, drove tens of uA of differential current through the output reset switches, and CF2 kept their voltage drop. RST now also shorts the first-stage outputs, which removes the differential drive, and the residue fell to 29 mV, most of it the offset itself.
