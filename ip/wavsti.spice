@@ -17,7 +17,9 @@ XI2 O1P O1N O2P O2N VCM VCMI PB2 P1 P1E P2 RST VDD VSS wavsti_int2
 * quantizer: the array forms S = U + 2 V1 + V2 on its own plates
 XSAR INP INN O1P O1N O2P O2N VQP VQN VCM P2 P2E CV QP2 QP1 QP0 QN2 QN1 QN0 TOPP TOPN VDD VSS wavsti_sar
 XDLY SARGO CMPCLK NBC VDD VSS wavsti_sardly
-XCMP TOPP TOPN CMPCLK NBC CMPP CMPN VALID VDD VSS wavsti_cmp
+* TOPN goes to the comparator's INP, so CMPP high means S lies above the
+* trial threshold and the bit is kept
+XCMP TOPN TOPP CMPCLK NBC CMPP CMPN VALID VDD VSS wavsti_cmp
 
 * wiring between the blocks
 CWO1P O1P VSS 30f

@@ -52,3 +52,22 @@ from ground, so the supply current is the comparator's own.
 
 ## Phase generator and harness
 
+**The first bit of every conversion was decided on an empty array.** The
+logic raises its SAR request at the start of P1, and the delay cell clocked
+the comparator 1.7 ns later, while the bit switches were still open (CV
+rises about 5 ns into P1, behind the P2 non-overlap and the boosters). The
+comparator resolved from near zero in 38 ns and often took the wrong sign.
+The phase generator now passes the request on (SARGO) only once a delayed
+copy of CV is high, so the first comparison waits for the array.
+
+**The loop started with V2 at its rail.** The first sample after reset
+integrated the input with no DAC pulse, so V1 reached 0.8 V, V2 integrated
+that, and both outputs ran into the rails before the loop caught up. The
+logic now keeps RST asserted through the first sample, which only tracks the
+input on the SAR array, so the first conversion starts with both integrators
+at zero.
+
+**Every code was inverted.** The array leaves (Vq/4)(B - 4) - S/4 on
+TOPP - TOPN, so with TOPP on the comparator's INP a high OUTP means S is below
+the threshold, while the logic keeps a bit on a high CMP_P. TOPN now drives
+INP.
