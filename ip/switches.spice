@@ -1,0 +1,65 @@
+* WAVSTI switch cells
+
+* Bootstrapped NMOS switch: on while CK is high, gate held about VDD above IN.
+* The main device's gate sits above VDD while on, but its channel is inverted,
+* so the oxide sees the bootstrap voltage only. The gate pull-down is cascoded
+* and its middle node is lifted to VDD while on, so no drain-source pair sees
+* more than VDD.
+.subckt wavsti_swboot IN OUT CK VDD VSS
+
+* make the clock complement
+Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bootstrap capacitor, bottom plate on the driven node
+Xcboot top bot sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+Cbotpar bot VSS 10f
+
+* charge it to VDD while off
+Xcharge top gate VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xground bot ckb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* place it between IN and the gate while on
+Xlift gate sel top top sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xselhi sel CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xselck sel CK bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xselg sel gate bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinput IN gate bot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull the gate down while off, cascoded
+Xoffhi gate VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xmidup mid ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* main switch
+Xmain IN gate OUT VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+.ends wavsti_swboot
+
+* Gate booster: G is at VSS while CK is low and about VDD + VCM while CK is
+* high. It is the bootstrap above with VCM in place of the signal, so the
+* switches it drives see about VDD from gate to channel on any node near VCM.
+.subckt wavsti_boost CK G VCM VDD VSS
+
+* make the clock complement
+Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* boost capacitor, ten times the largest gate load
+Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+Cbotpar bot VSS 20f
+
+* charge it to VDD while CK is low
+Xcharge top G VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xground bot ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* lift its bottom plate to VCM while CK is high
+Xlift G sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xselhi sel CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xselck sel CK bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xselg sel G bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xinput VCM G bot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pull G down while CK is low, cascoded
+Xoffhi G VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends wavsti_boost
