@@ -1,0 +1,58 @@
+"""Settling error of integrator 1 at the end of each P4 window.
+
+The bench writes settle_short.txt and settle_long.txt (time, v1) and
+settle_ends.txt (the end of each P4 window in each run) in $SIGNOFF_DIR.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from meas import wrdata
+
+# one ideal DAC step, Vr/7 with Vr = 1 V, differential
+STEP_V = 1.0 / 7.0
+
+
+def sample(table, times, path):
+    time = wrdata.column(table, "time", path)
+    value = wrdata.column(table, "v1", path)
+    times = np.asarray(times, dtype=float)
+    if np.any(times < time[0]) or np.any(times > time[-1]):
+        raise wrdata.BadTable(f"{path}: a window end lies outside the waveform")
+    return np.interp(times, time, value)
+
+
+def window_errors(short, long, short_ends, long_ends):
+    """Error of V1 at each window end, short run against long run, in volts."""
+    if len(short_ends) == 0 or len(short_ends) != len(long_ends):
+        raise wrdata.BadTable("the two runs need the same, non-empty list of window ends")
+    return sample(short, short_ends, "short run") - sample(long, long_ends, "long run")
+
+
+def error_pct(errors):
+    """Largest error over the windows, in % of one DAC step."""
+    return float(np.max(np.abs(errors))) / STEP_V * 100
+
+
+def main(folder):
+    folder = Path(folder)
+    print(f"reading the runs in {folder}", flush=True)
+    short = wrdata.read(folder / "settle_short.txt")
+    long = wrdata.read(folder / "settle_long.txt")
+    ends = wrdata.read(folder / "settle_ends.txt")
+    short_ends = wrdata.column(ends, "short_end", "settle_ends.txt")
+    long_ends = wrdata.column(ends, "long_end", "settle_ends.txt")
+    errors = window_errors(short, long, short_ends, long_ends)
+    for number, error in enumerate(errors, start=1):
+        print(f"window {number}: {error * 1e3:+.3f} mV, {error / STEP_V * 100:+.3f} % of a step", flush=True)
+    wrdata.figure("err_pct", error_pct(errors))
+
+
+if __name__ == "__main__":
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("SIGNOFF_DIR is not set")
+    main(folder)

@@ -1,0 +1,90 @@
+import math
+
+import numpy as np
+import pytest
+
+from meas import loopgain, wrdata
+
+
+def two_pole(frequency, gain, first_pole, second_pole):
+    s = 2j * math.pi * frequency
+    return gain / ((1 + s / (2 * math.pi * first_pole)) * (1 + s / (2 * math.pi * second_pole)))
+
+
+def exact_margin(gain, first_pole, second_pole):
+    # solve |T| = 1 by bisection on a log scale, then read the phase there
+    low, high = math.log(first_pole), math.log(gain * first_pole * 10)
+    for _ in range(200):
+        middle = (low + high) / 2
+        if abs(two_pole(math.exp(middle), gain, first_pole, second_pole)) > 1:
+            low = middle
+        else:
+            high = middle
+    crossover = math.exp(low)
+    phase = math.degrees(math.atan(crossover / first_pole) + math.atan(crossover / second_pole))
+    return crossover, 180 - phase
+
+
+def write_loop(path, frequency, ratio):
+    rows = [f" {f:.10e} {t.real:.10e} {t.imag:.10e}" for f, t in zip(frequency, ratio)]
+    path.write_text(" frequency t t\n" + "\n".join(rows) + "\n")
+
+
+FREQUENCY = np.logspace(3, 9, 241)
+
+
+def test_two_pole_loop_reads_its_margin():
+    print("two-pole loop, crossover near 14 MHz")
+    ratio = two_pole(FREQUENCY, 1000, 14e3, 30e6)
+    crossover, phase_margin = loopgain.margin(FREQUENCY, ratio)
+    expected_crossover, expected_margin = exact_margin(1000, 14e3, 30e6)
+    assert crossover == pytest.approx(expected_crossover, rel=0.01)
+    assert phase_margin == pytest.approx(expected_margin, abs=0.2)
+    assert 60 < phase_margin < 70
+
+
+def test_third_pole_lowers_the_margin():
+    print("three poles, margin below 40 deg")
+    ratio = two_pole(FREQUENCY, 1000, 14e3, 30e6) / (1 + 2j * math.pi * FREQUENCY / (2 * math.pi * 20e6))
+    _, phase_margin = loopgain.margin(FREQUENCY, ratio)
+    assert phase_margin < 40
+
+
+def test_inverted_loop_fails():
+    print("a return ratio of the wrong sign must fail")
+    ratio = -two_pole(FREQUENCY, 1000, 14e3, 30e6)
+    with pytest.raises(wrdata.BadTable):
+        loopgain.margin(FREQUENCY, ratio)
+
+
+def test_loop_that_never_crosses_fails():
+    print("a loop above unity everywhere must fail")
+    ratio = two_pole(FREQUENCY, 1e9, 14e3, 30e9)
+    with pytest.raises(wrdata.BadTable):
+        loopgain.margin(FREQUENCY, ratio)
+
+
+@pytest.mark.parametrize("first, second", [(30e6, 60e6), (60e6, 30e6)])
+def test_lower_margin_of_the_two_is_reported(tmp_path, capsys, first, second):
+    print(f"second poles {first:g} and {second:g} Hz")
+    write_loop(tmp_path / "loop_p1.txt", FREQUENCY, two_pole(FREQUENCY, 1000, 14e3, first))
+    write_loop(tmp_path / "loop_p2.txt", FREQUENCY, two_pole(FREQUENCY, 1000, 14e3, second))
+    loopgain.main(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    lower = exact_margin(1000, 14e3, min(first, second))[1]
+    assert float(printed["pm_deg"]) == pytest.approx(lower, abs=0.2)
+    assert float(printed["pm_p1_deg"]) == pytest.approx(exact_margin(1000, 14e3, first)[1], abs=0.2)
+    assert float(printed["ugf_p2_mhz"]) == pytest.approx(exact_margin(1000, 14e3, second)[0] / 1e6, rel=0.01)
+
+
+def test_missing_table_fails(tmp_path):
+    print("only one configuration written")
+    write_loop(tmp_path / "loop_p1.txt", FREQUENCY, two_pole(FREQUENCY, 1000, 14e3, 30e6))
+    with pytest.raises(wrdata.BadTable):
+        loopgain.main(tmp_path)
+
+
+def test_garbled_table_fails():
+    print("a table with a real vector in place of T")
+    with pytest.raises(wrdata.BadTable):
+        loopgain.read_loop("tests/cases/loop_real.txt")
