@@ -95,9 +95,11 @@ set wr_singlescale
 set wr_vecnames
 option method=gear
 
-* run at the real tick, then with every window ten times longer
-option reltol=1e-4
-tran 0.2n 8.25u 0 1n
+* Run at the real tick, then with every window ten times longer. The tight
+* tolerance is needed because the long run's large steps otherwise lose about
+* 0.3 fC of charge at the input transfer, a quarter of the error budget.
+option reltol=1e-5
+tran 0.1n 8.25u 0 0.5n
 let v1 = v(outp) - v(outn)
 let vcmout = (v(outp) + v(outn))/2
 wrdata settle_short.txt v1 vcmout
@@ -106,7 +108,7 @@ echo "v1_peak_v = $&v1peak"
 
 alterparam scale=10
 reset
-tran 2n 64.5u 0 10n
+tran 0.5n 64.5u 0 2n
 let v1 = v(outp) - v(outn)
 let vcmout = (v(outp) + v(outn))/2
 wrdata settle_long.txt v1 vcmout
