@@ -106,6 +106,14 @@ wrdata settle_short.txt v1 vcmout
 meas tran v1peak max v1
 echo "v1_peak_v = $&v1peak"
 
+* Find the fastest slope of one output (half of V1) in the measured input
+* transfer, from 4 ns after its switching edge to the end of that tick: a
+* lower bound on the slew rate.
+let edge = abs(deriv(v1))/2
+meas tran fastest max edge from=6.8868u to=6.9780u
+let slew = fastest/1e6
+echo "edge_v_per_us = $&slew"
+
 alterparam scale=10
 reset
 tran 0.5n 64.5u 0 2n
