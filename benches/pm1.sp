@@ -172,8 +172,8 @@ foreach device xloadp xloadn xdrivep xdriven
     set worst = $&extra
   end
 end
-let current = -i(vdd)*1e6
-echo "amplifier and bias current (uA): $&current"
+let current = -i(vdd)*1e6 - 10
+echo "current_ua = $&current"
 echo "op_margin_v = $worst"
 
 * sweep the differential input at DC: least gain with the outputs within +/-0.55 V a side

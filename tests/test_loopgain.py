@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -87,4 +88,4 @@ def test_missing_table_fails(tmp_path):
 def test_garbled_table_fails():
     print("a table with a real vector in place of T")
     with pytest.raises(wrdata.BadTable):
-        loopgain.read_loop("tests/cases/loop_real.txt")
+        loopgain.read_loop(Path(__file__).parent / "cases" / "loop_real.txt")
