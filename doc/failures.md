@@ -17,3 +17,5 @@
 **Settling bench stepped over its own clock edges.** Phases made by behavioural sources alone carry no breakpoints, so the long run (10 ns largest step) skipped parts of the 1 ns edges and drifted by up to 30 mV. The edges now come from pulse sources, which the behavioural sources only mask and select.
 
 **Reference run not accurate enough.** At reltol = 1e-4 the long run lost about 0.3 fC at the input transfer of a full-scale sample, a permanent 0.3 mV step that read as 0.23% settling error at typ. Both runs now use reltol = 1e-5 with steps of at most 0.5 ns and 2 ns, and the short run moved by less than 0.02 mV when tightened further.
+
+**CMFB switches above their budget at slow_cold.** The on-resistance sweep gave 61 kohm for a 1 um lvt PMOS switch on VCM, against 50 kohm for the 200 fF switched capacitors in 100 ns. The PMOS switches of the CMFB are now 2 um wide, and 4 um in the output switch, for a worst case of 32 kohm.
