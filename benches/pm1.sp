@@ -15,7 +15,7 @@ WAVSTI integrator 1 loop gain in P2 and P1
 * grounds at VCMI and the common-mode control node where the outputs sit at
 * VCM, the operating point that the switching sets in the modulator; both
 * paths vanish above a few kHz.
-.param phase=2 acv=1 aci=0
+.param phase=2 acv=1 aci=0 servo=1
 .param on1={phase == 1 ? vdd : 0} on2={phase == 2 ? vdd : 0}
 .param boost={0.925*(vdd + 0.8)} boot={0.8 + 0.9*vdd}
 
@@ -45,11 +45,13 @@ Vproben outnb outna dc 0 ac {-acv}
 Iprobep 0 outpa dc 0 ac {aci}
 Iproben 0 outna dc 0 ac {-aci}
 
-* virtual grounds, held at VCMI at DC by a servo
+* virtual grounds, held at VCMI at DC, the outputs' difference nulled by a
+* second servo that the DC gain sweep turns off
 Evg holdvg 0 value={max(-5, min(5, 0.5 - 1000*((v(vgp) + v(vgn))/2 - 0.5)))}
+Edm holdvgp sweptvg value={max(-1, min(1, servo*(v(outpb) - v(outnb))))}
+Vdiff sweptvg holdvg dc 0
 Rdcp vgp holdvgp 1e9
 Rdcn vgn holdvg 1e9
-Vdiff holdvgp holdvg dc 0
 Cwirevgp vgp 0 20f
 Cwirevgn vgn 0 20f
 
@@ -177,7 +179,9 @@ echo "current_ua = $&current"
 echo "op_margin_v = $worst"
 
 * sweep the differential input at DC: least gain with the outputs within +/-0.55 V a side
-dc vdiff -2m 2m 10u
+alterparam servo = 0
+reset
+dc vdiff -10m 10m 20u
 let swing = v(outpa) - v(outna)
 let gain = abs(deriv(swing))
 let inside = abs(swing) le 1.1
@@ -188,15 +192,20 @@ let reach = top
 if bottom < reach
   let reach = bottom
 end
-let least = 20*log10(vecmin(gain_inside))
 let centre = 20*log10(vecmax(gain))
 echo "reach_v = $&reach"
 echo "dc_gain_db = $&centre"
-echo "gain_swing_db = $&least"
+if reach > 1.1
+  let least = 20*log10(vecmin(gain_inside))
+  echo "gain_swing_db = $&least"
+else
+  echo "the outputs never reach +/-0.55 V a side, so the gain over the swing is not printed"
+end
 
 * loop in each configuration: voltage injection, then current injection
 foreach configuration 2 1
   alterparam phase = $configuration
+  alterparam servo = 1
   alterparam acv = 1
   alterparam aci = 0
   reset
