@@ -2,7 +2,7 @@
 
 .subckt wavsti_int1 INP INN OUTP OUTN VREFP VREFN VCM VCMI PB P1 P1E P2 P3E P3DP P3DN P4 RST VDD VSS
 
-* amplifier; the virtual ground vgp faces OUTP through CF
+* amplifier, with vgp the virtual ground that faces OUTP through CF
 Xota vgn vgp OUTP OUTN VCM PB P1 P2 RST VDD VSS wavsti_ota1
 Cwirevgp vgp VSS 20f
 Cwirevgn vgn VSS 20f
@@ -48,49 +48,50 @@ Ccspar_n csbotn VSS 50f
 * sample the input in P1, top plates released first by P1E
 Xsamplep INP csbotp P1 VDD VSS wavsti_swboot
 Xsamplen INN csbotn P1 VDD VSS wavsti_swboot
-Xcstopcmp cstopp P1E VCMI VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcstopcmn cstopn P1E VCMI VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xcstopcmp cstopp P1E VCMI VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ top plate to VCMI, 1 ns with CS
+Xcstopcmn cstopn P1E VCMI VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xcstopcmp
 
 * transfer in P2: bottom plates to VCM, top plates to the virtual grounds.
 * The bottom plates go to VCM rather than being shorted together, because
 * that is what pulls the virtual grounds' common mode back to VCMI every sample.
 Xboostp2 P2 gatep2 VCM VDD VSS wavsti_boost
-Xcsvcmp csbotp gatep2 VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcsvcmn csbotn gatep2 VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcstopvgp cstopp P2 vgp VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcstopvgn cstopn P2 vgn VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcsvcmp csbotp gatep2 VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 460 ohm worst at slow_cold
+Xcsvcmn csbotn gatep2 VCM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xcsvcmp
+Xcstopvgp cstopp P2 vgp VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 330 ohm worst at slow_cold
+Xcstopvgn cstopn P2 vgn VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xcstopvgp
 
-* DAC capacitors, one unit a side; the P side feeds vgn, so a P3DP pulse lowers V1
+* DAC capacitors, one unit a side. The P side feeds vgn, so a P3DP pulse
+* lowers V1.
 Xcdp1 cdtopp cdbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
 Xcdn1 cdtopn cdbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
 Ccdpar_p cdbotp VSS 7f
 Ccdpar_n cdbotn VSS 7f
 
 * make the PMOS gates for VREFP
-Xp3dpbp p3dpb P3DP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp3dpbp p3dpb P3DP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xp3dpbn p3dpb P3DP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xp3dnbp p3dnb P3DN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp3dnbp p3dnb P3DN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xp3dnbn p3dnb P3DN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * charge CD from the references in P3, top plates released first by P3E
-Xcdtopcmp cdtopp P3E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcdtopcmn cdtopn P3E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrefpp cdbotp p3dpb VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrefnp cdbotp P3DN VREFN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xrefpn cdbotn p3dnb VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrefnn cdbotn P3DP VREFN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcdtopcmp cdtopp P3E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CD only
+Xcdtopcmn cdtopn P3E VCMI VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CD only
+Xrefpp cdbotp p3dpb VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 kohm worst, 0.3 ns with CD
+Xrefnp cdbotp P3DN VREFN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CD only
+Xrefpn cdbotn p3dnb VREFP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xrefpp
+Xrefnn cdbotn P3DP VREFN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ CD only
 
 * dump into CF in P4: bottom plates to VCM, top plates to the virtual grounds
 Xboostp4 P4 gatep4 VCM VDD VSS wavsti_boost
-Xcdvcmp cdbotp gatep4 VCM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcdvcmn cdbotn gatep4 VCM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcdtopvgn cdtopp P4 vgn VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcdtopvgp cdtopn P4 vgp VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xcdvcmp cdbotp gatep4 VCM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CD only
+Xcdvcmn cdbotn gatep4 VCM VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ CD only
+Xcdtopvgn cdtopp P4 vgn VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ narrower ones leave a slow tail at slow_hot
+Xcdtopvgp cdtopn P4 vgp VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as Xcdtopvgn
 
 * reset: outputs shorted (the amplifier also ties them to VCM), virtual grounds to VCMI
-Xrstbp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrstbp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xrstbn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrstout OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrstvgp vgp RST VCMI VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrstvgn vgn RST VCMI VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrstout OUTP rstb OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset only
+Xrstvgp vgp RST VCMI VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset only
+Xrstvgn vgn RST VCMI VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset only
 .ends wavsti_int1

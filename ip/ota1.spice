@@ -4,76 +4,76 @@
 
 * local bias with low overdrive, because the kit's bias diode runs its
 * mirrors at 0.38 V saturation voltage, too much for the tail and the swing
-Xrefp refn PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrefn refn refn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmirn pbias refn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmirp pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrefp refn PB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L of the kit bias diode; 5 uA
+Xrefn refn refn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ NMOS diode for the local mirror
+Xmirn pbias refn VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the 5 uA
+Xmirp pbias pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide diode, 0.16 V saturation voltage
 
 * tail current, twelve times the local diode
-Xtail source pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+Xtail source pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=96 L=1 ad=27.84 as=27.84 pd=192.58 ps=192.58 $ 65 uA; 0.13 V beyond saturation at slow_cold
 
 * input pair
-Xinp firstp INP source VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xinn firstn INN source VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+Xinp firstp INP source VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ gm/Id about 10: GBW against slew, Vsg fits VCMI at slow_cold
+Xinn firstn INN source VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ matches Xinp
 
 * first-stage loads, common mode held by the resistor pair
-Xloadp firstp loadgate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xloadn firstn loadgate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-Xsensep firstp loadgate VSS sky130_fd_pr__res_high_po W=0.35 L=460
-Xsensen firstn loadgate VSS sky130_fd_pr__res_high_po W=0.35 L=460
+Xloadp firstp loadgate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps the first-stage outputs low for the pair at slow_hot
+Xloadn firstn loadgate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xloadp
+Xsensep firstp loadgate VSS sky130_fd_pr__res_high_po W=0.35 L=460 $ about 450 kohm: first-stage gain above 30
+Xsensen firstn loadgate VSS sky130_fd_pr__res_high_po W=0.35 L=460 $ matches Xsensep
 
 * second stage, three times the load current
-Xdrivep OUTP firstp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xdriven OUTN firstn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-Xfixedp OUTP pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=1 ad=19.72 as=19.72 pd=136.58 ps=136.58
-Xfixedn OUTN pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=1 ad=19.72 as=19.72 pd=136.58 ps=136.58
-Xtrimp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-Xtrimn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
+Xdrivep OUTP firstp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three times the load, 100 uA for 30 V/us into 1.3 pF
+Xdriven OUTN firstn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches Xdrivep
+Xfixedp OUTP pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=1 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ half the output current from the local bias
+Xfixedn OUTN pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=1 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ matches Xfixedp
+Xtrimp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ the CMFB half
+Xtrimn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches Xtrimp
 
 * Miller compensation with nulling resistor
-Xzerop firstp millerp VSS sky130_fd_pr__res_high_po W=1 L=4
-Xzeron firstn millern VSS sky130_fd_pr__res_high_po W=1 L=4
-Xmillerp millerp OUTP sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-Xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+Xzerop firstp millerp VSS sky130_fd_pr__res_high_po W=1 L=4 $ about 1.7 kohm, zero in the left half plane
+Xzeron firstn millern VSS sky130_fd_pr__res_high_po W=1 L=4 $ matches Xzerop
+Xmillerp millerp OUTP sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: crossover 17 MHz in P2 at slow_hot
+Xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ matches Xmillerp
 Cmillerpar_p OUTP VSS 50f
 Cmillerpar_n OUTN VSS 50f
 
 * make the phase complements
-Xp1bp p1b P1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp1bp p1b P1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xp1bn p1b P1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrefreshp1 refreshmid P2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrefreshp1 refreshmid P2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NOR
 Xrefreshp2 refreshb RST refreshmid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrefreshn1 refreshb P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrefreshn2 refreshb RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xrstbp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrstbp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xrstbn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sense capacitors from the outputs to the control node
-Xsensecp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-Xsensecn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+Xsensecp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, a third of the control node
+Xsensecn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matches Xsensecp
 Csensepar_p OUTP VSS 10f
 Csensepar_n OUTN VSS 10f
 
 * switched capacitors, charged to the nominal drop in P2 and in reset
-Xswitchcp swctrlp swoutp sky130_fd_pr__cap_mim_m3_1 W=10 L=10
-Xswitchcn swctrln swoutn sky130_fd_pr__cap_mim_m3_1 W=10 L=10
+Xswitchcp swctrlp swoutp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, a fifth of the error per sample
+Xswitchcn swctrln swoutn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matches Xswitchcp
 Cswitchpar_p swoutp VSS 10f
 Cswitchpar_n swoutn VSS 10f
-Xrefvcmp swoutp refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrefvcmn swoutn refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrefpbp swctrlp refreshb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrefpbn swctrln refreshb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrefvcmp swoutp refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 kohm worst at slow_cold
+Xrefvcmn swoutn refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xrefvcmp
+Xrefpbp swctrlp refreshb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
+Xrefpbn swctrln refreshb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
 
 * and placed across the sense capacitors in P1
-Xoutpp swoutp p1b OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xoutpn swoutp P1 OUTP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xoutnp swoutn p1b OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xoutnn swoutn P1 OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xctrlp swctrlp p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xctrln swctrln p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoutpp swoutp p1b OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ upper half of the output range
+Xoutpn swoutp P1 OUTP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower half of the output range
+Xoutnp swoutn p1b OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xoutpp
+Xoutnn swoutn P1 OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xoutpn
+Xctrlp swctrlp p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
+Xctrln swctrln p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
 
 * reset: outputs to VCM, control node to its nominal level
-Xrstoutp OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrstoutn OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xrstcmfb cmfb rstb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xrstoutp OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset only, about 8 kohm
+Xrstoutn OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrstoutp
+Xrstcmfb cmfb rstb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only
 .ends wavsti_ota1
