@@ -103,15 +103,15 @@ tran 0.1n 8.25u 0 0.5n
 let v1 = v(outp) - v(outn)
 let vcmout = (v(outp) + v(outn))/2
 wrdata settle_short.txt v1 vcmout
-meas tran v1peak max v1
+let v1peak = vecmax(v1)
 echo "v1_peak_v = $&v1peak"
 
 * Find the fastest slope of one output (half of V1) in the measured input
 * transfer, from 4 ns after its switching edge to the end of that tick: a
 * lower bound on the slew rate.
 let edge = abs(deriv(v1))/2
-meas tran fastest max edge from=6.8868u to=6.9780u
-let slew = fastest/1e6
+let inside = (time ge 6.8868u) and (time le 6.9780u)
+let slew = vecmax(edge*inside)/1e6
 echo "edge_v_per_us = $&slew"
 
 alterparam scale=10
