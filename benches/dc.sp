@@ -10,6 +10,9 @@ RINN inn_s inn 1k
 
 .save p1 c2 c1 c0 vdd i(VDD) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
+* KLU and device bypass roughly halve the run time of the whole modulator
+.option klu bypass=1
+
 .control
 set num_threads=1
 set wr_singlescale

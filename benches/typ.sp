@@ -11,6 +11,9 @@ RINN inn_s inn 1k
 
 .save p1 c2 c1 c0
 
+* KLU and device bypass roughly halve the run time of the whole modulator
+.option klu bypass=1
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -21,7 +21,7 @@ module wavsti_ctrl (
     logic [3:0] tick;
     logic [3:0] tick_next;
     logic       running;
-    logic       converting;
+    logic       active;
     logic       sar_window;
     logic [1:0] step;
     logic [2:0] decided;
@@ -41,20 +41,15 @@ module wavsti_ctrl (
         if (!RST_N) tick <= 4'd0;
         else        tick <= tick_next;
 
-    // Start at a sample boundary. The first sample after reset only tracks the
-    // input on the SAR array; the integrators stay shorted until the first
-    // conversion, so both loop states start from zero.
+    // Start at a sample boundary. The SAR array tracks the input through
+    // reset while both integrators are shorted, so the first P1 already
+    // converts S = U and both loop states start from zero.
     always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N) begin
-            running    <= 1'b0;
-            converting <= 1'b0;
-        end else if (!reset_sync[1]) begin
-            running    <= 1'b0;
-            converting <= 1'b0;
-        end else if (tick_next == 4'd0) begin
-            running    <= 1'b1;
-            converting <= running;
-        end
+        if (!RST_N)                 running <= 1'b0;
+        else if (!reset_sync[1])    running <= 1'b0;
+        else if (tick_next == 4'd0) running <= 1'b1;
+
+    assign active = reset_sync[1] && (running || tick_next == 4'd0);
 
     // Register the phases
     always_ff @(posedge CLK or negedge RST_N)
@@ -66,12 +61,12 @@ module wavsti_ctrl (
             P4         <= 1'b0;
             sar_window <= 1'b0;
         end else begin
-            RST        <= !(reset_sync[1] && (tick_next == 4'd0 ? running : converting));
-            P1         <= reset_sync[1] && (running || tick_next == 4'd0) && tick_next < 4'd2;
-            P2         <= !(reset_sync[1] && (running || tick_next == 4'd0) && tick_next < 4'd2);
-            P3         <= reset_sync[1] && converting && tick_next >= 4'd2 && !tick_next[0];
-            P4         <= reset_sync[1] && converting && tick_next >= 4'd2 && tick_next[0];
-            sar_window <= reset_sync[1] && (tick_next == 4'd0 ? running : converting) && tick_next < 4'd2;
+            RST        <= !active;
+            P1         <= active && tick_next < 4'd2;
+            P2         <= !(active && tick_next < 4'd2);
+            P3         <= active && tick_next >= 4'd2 && !tick_next[0];
+            P4         <= active && tick_next >= 4'd2 && tick_next[0];
+            sar_window <= active && tick_next < 4'd2;
         end
 
     // Asynchronous successive approximation, restarted in every P1
@@ -102,14 +97,14 @@ module wavsti_ctrl (
 
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N)                                          CODE <= 3'b011;
-        else if (converting && tick_next == 4'd2)           CODE <= code_next;
+        else if (running && tick_next == 4'd2)              CODE <= code_next;
 
     // Pick the polarity of each DAC pulse
     assign pulse = 3'(tick_next[3:1] - 3'd1);
 
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) D <= 1'b0;
-        else if (converting && tick_next >= 4'd2)
+        else if (running && tick_next >= 4'd2)
             D <= pulse_positive(tick_next == 4'd2 ? code_next : CODE, pulse);
 
     // Palindromic orders, majority first: the summed partial DAC steps stay

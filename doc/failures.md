@@ -82,10 +82,17 @@ copy of CV is high, so the first comparison waits for the array.
 
 **The loop started with V2 at its rail.** The first sample after reset
 integrated the input with no DAC pulse, so V1 reached 0.8 V, V2 integrated
-that, and both outputs ran into the rails before the loop caught up. The
-logic now keeps RST asserted through the first sample, which only tracks the
-input on the SAR array, so the first conversion starts with both integrators
-at zero.
+that, and both outputs ran into the rails before the loop caught up. The SAR
+array tracks the input through reset while both integrators are shorted, so
+the logic now converts in the very first P1 after reset: S = U, and both loop
+states start from zero.
+
+**Integrator 1 came within 0.09 V of ground while still in reset.** With the
+first sample after reset kept as a tracking-only sample, P1 and P2 toggled
+while RST held the CMFB control node at its reset level. The output common
+mode then had no loop and followed every switching kick, down to 0.09 V at
+typical. Conversions now start at the first P1 after reset (entry above), so
+the phases never toggle while RST is asserted.
 
 **Every code was inverted.** The array leaves (Vq/4)(B - 4) - S/4 on
 TOPP - TOPN, so with TOPP on the comparator's INP a high OUTP means S is below
