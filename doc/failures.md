@@ -98,3 +98,13 @@ the phases never toggle while RST is asserted.
 TOPP - TOPN, so with TOPP on the comparator's INP a high OUTP means S is below
 the threshold, while the logic keeps a bit on a high CMP_P. TOPN now drives
 INP.
+
+**Both integrator outputs dipped by up to 0.57 V for 2 ns at every end of
+P2.** Seen in the DC run at fast_cold. As a bootstrapped switch opened, its
+bottom plate was grounded while the gate was still high, so the device that
+lifts the bottom plate to IN joined IN to ground through the plate's
+pull-down. With eight SAR tracking switches on V1 and V2 the dips added up.
+The plate-lifting device is now minimum width and the gate pull-down is no
+longer long, so the gate falls first. A 0.5 pF source behind 2 kohm now dips
+77 mV at fast_cold and 40 mV at slow_cold (was 260 and 150 mV), with the
+cascode of the gate pull-down at 1.94 V worst.
