@@ -24,27 +24,27 @@ First review
      - At slow_cold and 1.6 V an NMOS on a 0.8 V node has Vth near 0.8 V and a PMOS near 1.2 V, so a transmission gate on VCM, VQP, VQN or the input conducts through neither device.
      - serious
      - Bootstrapped NMOS for the input, V1 and SAR tracking; gate-boosted NMOS for constant mid-rail nodes; plain NMOS near ground; lvt PMOS for VREFP.
-     - ``ron`` at slow_cold (worst Ron of each switch type); ``dc`` at slow_cold.
+     - Rows ron_boot, ron_boost, ron_nmos and ron_pmos (``ron`` at slow_cold); ``dc`` at slow_cold.
    * - L2
      - Standard-Vth PMOS (about 1.15 V cold) leave no tail headroom at VCMI = 0.5 V, and a PMOS plus NMOS diode branch of the bias needs about 1.94 V.
      - serious
      - lvt PMOS input pairs and bias devices; 0.1 V of Vds beyond saturation in every branch at slow_cold and 1.6 V.
-     - Operating-point tables of the bias and the OTAs at slow_cold (``startup`` and ``pm1`` decks); ``startup`` at slow_cold.
+     - Operating-point margins at slow_cold: rows headroom_ota1 (``pm1``), headroom_ota2 (``pm2``) and headroom_bias (``startup``); ``startup`` at slow_cold.
    * - L3
      - At power-up the integrators hold arbitrary charge and DAC pulses start before the bias is up, so V1 saturates and the loop may not recover.
      - serious
-     - RST_N low for 20 us in every bench; during reset both integrators are shorted, the CMFB is reset, no DAC pulse fires and the SAR is idle; the first sample after reset only integrates its input.
+     - RST_N low for 20 us in every bench; during reset both integrators are shorted, the CMFB is reset, no DAC pulse fires, the SAR is not clocked and its array tracks the input, so the first P1 after reset converts S = U with both loop states at zero. P1 and P2 do not toggle during reset (an OTA1 output came within 0.09 V of ground when they did).
      - ``startup`` (bias current within 5% by 20 us); ``dc`` from reset at slow_hot and slow_cold (stab_o1, stab_o2).
    * - L4
      - An SR latch holds its decision through precharge, so a VALID made from its outputs stays high and the SAR takes bits before the comparator has decided.
      - serious
      - VALID from the StrongARM's own precharged nodes.
-     - ``cmp`` (VALID falls in every precharge); the codes of ``dc``.
+     - Row valid_stuck (``cmp``); the codes of ``dc``.
    * - L5
      - At 55 deg of phase margin a DAC step overshoots by 10-15%, which adds about 0.1 V to the V1 peak.
      - minor
      - PM of at least 70 deg in the P2 configuration.
-     - ``pm1``; stab_o1 in ``dc`` at both slow corners.
+     - Row pm1_p2 (``pm1``); stab_o1 in ``dc`` at both slow corners.
    * - B1
      - A two-stage OTA1 at 55-60 deg rings, and in a 90 ns P4 with a 10 MHz crossover the error stays above 0.5%.
      - serious
@@ -54,7 +54,7 @@ First review
      - 32 ticks a sample over 670 samples takes 19-29 min of CPU, which does not fit a 30 min CI.
      - serious
      - A 10.24 MHz logic clock with 16 ticks a sample; the 64-sample DC run is timed first and sizes the sine record.
-     - Bench times in the README; CI wall time.
+     - Bench times in the README. The 16-tick sample is built, but the whole modulator still runs far slower than the plan assumed, so CI misses its 30 minute aim (listed as ``ci-time``).
    * - B3
      - With CS off the virtual ground in P1 the feedback factor rises from about 0.45 to 0.81, and the margin drops about 5 deg.
      - minor
@@ -64,7 +64,7 @@ First review
      - VALID from the precharged nodes and data from the SR latch behind them rise one gate apart, so the logic can capture the previous bit.
      - serious
      - Data and VALID pass the same gate depth, or VALID is delayed at least two gates past the latch.
-     - ``cmp`` with alternating decisions at 1 mV (valid_early); the codes of ``typ`` and ``dc``.
+     - Row valid_early (``cmp``, alternating decisions at 1 mV); the codes of ``typ`` and ``dc``.
    * - O2
      - A rectangular window leaks the boundary terms of the shaped noise into every bin and reads about 59 dB whatever the circuit does.
      - serious
@@ -79,7 +79,7 @@ First review
      - With two-state bits and all plates at VCM the first threshold sits at S = -Vr, so the first decision is always 1.
      - minor
      - The conventional trial sequence from B = 100 with the spare unit at VQN.
-     - The SAR bench and the code histogram of ``dc``.
+     - Row sar_sign (``sar``, every threshold of the trial sequence).
 
 Second review
 -------------

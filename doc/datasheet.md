@@ -1,0 +1,110 @@
+# WAVSTI datasheet
+
+WAVSTI is a second-order feed-forward switched-capacitor delta-sigma modulator
+in SKY130 for automotive sensor interfaces. It converts a 2 V peak-to-peak
+differential input over a 5 kHz band at a 640 kHz sample rate (OSR 64) into a
+3-bit code stream. Its eight-level feedback is a split time integration DAC:
+one unit capacitor fires in each of seven sub-periods of every sample, and the
+code sets how many of those pulses push positive charge ("A 1.1 V 81.8 dB
+Delta-Sigma ADC", Choi and Ahn, sections 2 and 3). Every level is made by the
+same capacitor, so the feedback is linear without dynamic element matching.
+
+Every figure below comes from the schematic (no layout is drawn yet) and
+names the run that made it.
+
+## Loop
+
+Both integrators delay, with unity coefficients, and the SAR quantizer sums
+S = U + 2 V1 + V2 on its own capacitor array, so the noise transfer function
+is (1 - z^-1)^2 and the signal transfer function is 1. The integrators carry
+only shaped quantization noise: V1 stays within about 0.29 V differential and
+V2 within about 0.14 V between samples, while inside P2 V1 peaks near
+|U| + |V1| before the DAC pulses take the charge back.
+
+| quantity | value |
+|---|---|
+| reference Vr = VREFP - VREFN | 1.0 V |
+| DAC level of code k | (2k - 7)/7 Vr |
+| quantizer thresholds on S | 0, +/-2/7, +/-4/7, +/-6/7 Vr |
+| CS = CF (integrator 1) | 7 x 143 fF a side |
+| CD (split-time DAC) | 1 x 143 fF a side, fired 7 times a sample |
+| CS2 = CF2 (integrator 2) | 2 x 143 fF a side |
+| SAR array | 4C, 2C, C, C a side, C = 50 fF |
+
+## Timing
+
+The control logic runs from a 10.24 MHz clock, 16 ticks to a sample. The
+phase generator turns its requests into non-overlapping phases (2 to 4 ns
+gaps) with early versions for bottom-plate sampling.
+
+| ticks | phase | integrator 1 | integrator 2 | quantizer |
+|---|---|---|---|---|
+| 0-1 | P1 | CS samples U | CS2 samples V1 | converts, three decisions |
+| 2-15 | P2 | CS into CF | CS2 into CF2 | tracks U, V1, V2 |
+| 2, 4, ..., 14 | P3 | CD samples VREFP or VREFN | | |
+| 3, 5, ..., 15 | P4 | CD into CF, then fully reset | | |
+
+The pulses of a code are ordered palindromically with the majority sign
+first: k = 7 is +++++++, 6 is +++-+++, 5 is ++-+-++, 4 is ++---++, and
+3 to 0 are their inverses. The majority sign opposes the input step at once,
+so V1 stays near |U| + |V1| inside P2, and the sum of the partial DAC steps
+stays proportional to 2k - 7. The charge that finite OTA gain leaves on CD at
+the end of each P4 is therefore a gain error and not distortion.
+
+The asynchronous SAR search starts at the beginning of P1 from the trial code
+100. The comparator is clocked only once a delayed copy of the conversion
+phase is high, so the first decision sees a settled array. The code that
+drives the DAC and the output is latched at the end of P1. A bit that is
+still undecided then keeps its trial value, and VALIDs after P1 are ignored.
+
+Reset: while RST_N is low both integrators are shorted and the SAR array
+tracks the input. The first P1 after reset converts S = U, so both loop states
+start from zero.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| INP, INN | in | input, VCM +/- U/2 |
+| VREFP, VREFN | in | DAC reference, VCM +/- 0.5 V |
+| VQP, VQN | in | SAR references, VCM +/- Vr/7 |
+| VCM | in | input and output common mode, 0.8 V |
+| VCMI | in | integrator virtual-ground common mode, 0.5 V |
+| P1REQ, P2REQ, P3REQ, P4REQ, DREQ | in | phase requests from the control logic |
+| SARREQ, B2, B1, B0 | in | SAR clock request and trial bits |
+| RSTREQ | in | reset from the control logic |
+| CMPP, CMPN, VALID | out | comparator decision and its strobe |
+| VDD, VSS | supply | 1.6 to 2.0 V |
+
+The control logic (`rtl/wavsti_ctrl.sv`) has the ports CLK, RST_N, CMP_P,
+CMP_N and VALID in, and P1, P2, P3, P4, D, SARCLK, B[2:0], RST and CODE[2:0]
+out.
+
+## SKY130 choices
+
+The supply is 1.8 V nominal and works from 1.6 V. At -40 C and 1.6 V a
+standard PMOS has a threshold near 1.15 V, so the OTA input pairs and the bias
+PMOS are `pfet_01v8_lvt`, and the integrators' virtual grounds sit at 0.5 V
+where a PMOS pair fits.
+
+A transmission gate has no conducting device on a 0.8 V node at the slow,
+cold corner. Switches on moving mid-rail signals (the input, V1 into
+integrator 2, the SAR tracking) are therefore bootstrapped NMOS, switches on
+constant mid-rail nodes (VCM, VQP, VQN) are NMOS with boosted gates, switches
+near ground are plain NMOS, and VREFP is switched by an lvt PMOS.
+
+All capacitors are `cap_mim_m3_1`, built from repeated unit instances so that
+ratios match and each unit takes its own mismatch draw. Resistors are
+`res_high_po`, never `res_xhigh_po`, whose temperature coefficient is lost in
+ngspice.
+
+OTA1 is sized so that each DAC sub-period settles: a P4 window is about 90 ns,
+and 0.5% of a DAC step needs about 5.3 time constants, so the loop crossover in
+the transfer configuration must be at least 10 MHz with a margin of 70 degrees
+or more, which keeps a two-stage amplifier from ringing.
+
+## Performance
+
+See the results table in the README, which names the run that made each
+figure. The model rows (SNDR at the worst corner, SFDR under mismatch,
+dynamic range) and the drawn integrator 1 are listed in `signoff/pending`.
