@@ -25,8 +25,8 @@ Xsensen firstn loadgate VSS sky130_fd_pr__res_high_po W=0.35 L=460 $ matches Xse
 * second stage, three times the load current
 Xdrivep OUTP firstp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three times the load, 100 uA for 30 V/us into 1.3 pF
 Xdriven OUTN firstn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches Xdrivep
-Xfixedp OUTP pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=1 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ half the output current from the local bias
-Xfixedn OUTN pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=1 ad=19.72 as=19.72 pd=136.58 ps=136.58 $ matches Xfixedp
+Xfixedp OUTP pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ with the CMFB half, balances the second-stage NMOS at the nominal control level
+Xfixedn OUTN pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches Xfixedp
 Xtrimp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ the CMFB half
 Xtrimn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches Xtrimp
 

@@ -108,3 +108,15 @@ The plate-lifting device is now minimum width and the gate pull-down is no
 longer long, so the gate falls first. A 0.5 pF source behind 2 kohm now dips
 77 mV at fast_cold and 40 mV at slow_cold (was 260 and 150 mV), with the
 cascode of the gate pull-down at 1.94 V worst.
+
+## Integrator 1 in the modulator
+
+**V1 came within 0.19 V of ground at the fast, hot, low-supply crossing.**
+The output common mode of OTA1 sat 20 to 45 mV below VCM. A switched-capacitor
+CMFB only holds the output at VCM when the control node balances the output
+stage at its reset level, and the fixed and CMFB PMOS halves (W = 68 and 64)
+gave 82 uA against 90 uA in the second-stage NMOS. The fixed half is now
+W = 80, and the common mode sits within 22 mV of VCM at every corner run.
+stab_o1 rose from 0.205 to 0.218 V at slow_hot, but the crossing at ff,
+125 C and 1.6 V still reads 0.198 V, because V1 peaks at 1.13 V differential
+right after the input transfer (listed under crossings in `signoff/pending`).
