@@ -10,11 +10,17 @@ RINN inn_s inn 1k
 
 .save p1 c2 c1 c0 vdd i(VDD) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
-* KLU and device bypass roughly halve the run time of the whole modulator
-.option klu bypass=1
+* KLU and device bypass roughly halve the run time of the whole modulator.
+* A charge floor of 0.1 pC lets tiny gate and junction charges take longer
+* steps; the integrator capacitors hold far more and keep the normal control.
+.option klu bypass=1 chgtol=1e-13
 
 .control
 set num_threads=1
+
+* restore the default trtol of 7, which XSPICE cuts to 1 for the whole circuit
+* once any A device is present; here those are only the logic and its bridges
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
