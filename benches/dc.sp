@@ -11,9 +11,10 @@ RINN inn_s inn 1k
 .save p1 c2 c1 c0 vdd i(VDD) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 
 * KLU and device bypass roughly halve the run time of the whole modulator.
-* A charge floor of 0.1 pC lets tiny gate and junction charges take longer
+* A charge floor of 30 fC lets tiny gate and junction charges take longer
 * steps; the integrator capacitors hold far more and keep the normal control.
-.option klu bypass=1 chgtol=1e-13
+* At 100 fC together with trtol 7 the comparator's slow decisions went wrong.
+.option klu bypass=1 chgtol=3e-14
 
 .control
 set num_threads=1
