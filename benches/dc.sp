@@ -12,16 +12,15 @@ RINN inn_s inn 1k
 
 * KLU and device bypass roughly halve the run time of the whole modulator.
 * A charge floor of 30 fC lets tiny gate and junction charges take longer
-* steps; the integrator capacitors hold far more and keep the normal control.
-* At 100 fC together with trtol 7 the comparator's slow decisions went wrong.
+* steps. At 100 fC, or with trtol at 7, the SAR's decisions stopped
+* following the sampled sum.
 .option klu bypass=1 chgtol=3e-14
 
 .control
 set num_threads=1
 
-* restore the default trtol of 7, which XSPICE cuts to 1 for the whole circuit
-* once any A device is present; here those are only the logic and its bridges
-set xtrtol=7
+* XSPICE cuts trtol to 1 for the whole circuit once any A device is present
+set xtrtol=2
 set wr_singlescale
 set wr_vecnames
 

@@ -25,19 +25,22 @@ def spectrum(samples):
 
 
 def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
-    """SNDR in dB of a record that holds a whole number (at least 2) of tone periods.
+    """SNDR in dB of a record that holds a whole number of tone periods.
 
     A Hann window leaves a coherent tone in exactly three bins, m - 1 to
     m + 1, which are summed as the signal. Noise and distortion are the
     other bins of the band, from bin 2 up, because bins 0 and 1 hold the
     window's copy of any offset. The mean is taken out first, because with
     two periods its window copy would fall into the signal's lower bin.
+    A record of one period is read by single_period_sndr.
     """
     count = len(samples)
     periods = count * tone / sample_rate
-    if abs(periods - round(periods)) > 1e-9 or round(periods) < 2:
-        raise ValueError(f"{count} samples hold {periods:g} tone periods; a whole number of 2 or more is needed")
+    if abs(periods - round(periods)) > 1e-9 or round(periods) < 1:
+        raise ValueError(f"{count} samples hold {periods:g} tone periods; a whole number is needed")
     m = round(periods)
+    if m == 1:
+        return single_period_sndr(samples, sample_rate, band)
     top = int(np.floor(band * count / sample_rate))
     power = spectrum(samples)
     signal = power[m - 1:m + 2].sum()
@@ -50,13 +53,40 @@ def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
     return 10 * np.log10(signal / noise)
 
 
+def single_period_sndr(samples, sample_rate=SAMPLE_RATE, band=BAND):
+    """SNDR in dB of a record of exactly one tone period.
+
+    With one period the window's lower signal bin is bin 0, where the
+    tone's two sidebands add with its phase, so the bins can't give the
+    signal. The tone and the mean are fitted by least squares instead, and
+    the noise is the rest in bins 1 to the band edge through the same Hann
+    window, scaled so that white noise reads its share of the variance.
+    """
+    samples = np.asarray(samples, dtype=float)
+    count = len(samples)
+    phase = 2 * np.pi * np.arange(count) / count
+    basis = np.column_stack((np.ones(count), np.sin(phase), np.cos(phase)))
+    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    signal = (fit[1] ** 2 + fit[2] ** 2) / 2
+    rest = samples - basis @ fit
+    window = np.hanning(count + 1)[:-1]
+    top = int(np.floor(band * count / sample_rate))
+    if top < 2:
+        raise ValueError("the band holds no bin outside the signal")
+    power = np.abs(np.fft.rfft(rest * window)) ** 2
+    noise = 2 * power[1:top + 1].sum() / (count * np.sum(window ** 2))
+    if noise <= 0:
+        return float("inf")
+    return 10 * np.log10(signal / noise)
+
+
 def record(levels, settling=SETTLING, sample_rate=SAMPLE_RATE, tone=TONE):
     """The longest record after the settling samples that holds whole tone periods."""
     per_period = sample_rate / tone
     usable = len(levels) - settling
     periods = int(usable // per_period)
-    if periods < 2:
-        raise ValueError(f"{len(levels)} samples leave fewer than two tone periods after {settling} settling samples")
+    if periods < 1:
+        raise ValueError(f"{len(levels)} samples leave less than one tone period after {settling} settling samples")
     return np.asarray(levels[settling:settling + int(round(periods * per_period))])
 
 

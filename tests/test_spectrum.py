@@ -50,14 +50,36 @@ def test_partial_period_fails():
         spectrum.sndr(np.zeros(1000))
 
 
-def test_single_period_fails():
+def test_half_period_fails():
     with pytest.raises(ValueError):
-        spectrum.sndr(np.zeros(640))
+        spectrum.sndr(np.zeros(320))
+
+
+def test_ideal_stream_of_one_period_reads_above_85_db():
+    samples = spectrum.record(second_order_stream(10 ** (-3 / 20), 64 + 640))
+    assert len(samples) == 640
+    assert spectrum.sndr(samples) > 85
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.4, 1.3, 2.9])
+def test_one_period_reads_a_known_spur_at_any_tone_phase(phase):
+    n = np.arange(640)
+    tone = 0.7 * np.sin(2 * np.pi * n / 640 + phase)
+    spur = 0.7e-3 * np.sin(2 * np.pi * 3 * n / 640 + 0.3)
+    assert spectrum.sndr(tone + spur) == pytest.approx(60.0, abs=0.05)
+
+
+def test_one_period_counts_the_second_harmonic_and_not_the_offset():
+    n = np.arange(640)
+    tone = 0.7 * np.sin(2 * np.pi * n / 640)
+    second = 0.7e-4 * np.sin(2 * np.pi * 2 * n / 640)
+    outside = 0.07 * np.sin(2 * np.pi * 20 * n / 640)
+    assert spectrum.sndr(tone + second + outside + 0.2) == pytest.approx(80.0, abs=0.05)
 
 
 def test_short_stream_fails():
     with pytest.raises(ValueError):
-        spectrum.record(np.zeros(64 + 1000))
+        spectrum.record(np.zeros(64 + 600))
 
 
 def write_table(path, rows):
