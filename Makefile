@@ -1,10 +1,12 @@
 # WAVSTI build and runs
 
 CONFIG   := signoff/wavsti.toml
+SINE     := benches/sine.toml
 COSIM    := build/cosim/wavsti_cosim.so
 RTL      := rtl/wavsti_ctrl.sv
 WRAPPER  := benches/cosim/wavsti_cosim.v
 RUNS     := build/signoff/wavsti.sim
+SINERUNS := build/signoff/wavsti-sine.sim
 CORNERS  := slow_hot slow_cold fast_cold
 
 .PHONY: all cosim test typ corners mismatch lint clean
@@ -29,12 +31,12 @@ test: cosim
 
 # Whole modulator at typical, with its spectrum
 typ: cosim
-	signoff sim $(CONFIG) typ --corner typ
-	python3 -m meas.spectrum --dir $(RUNS).typ/spec/typ/typ --plot doc/typ_spectrum.png
+	signoff sim $(SINE) typ --corner typ
+	python3 -m meas.spectrum --dir $(SINERUNS).typ/spec/typ/typ --plot doc/typ_spectrum.png
 
 # Whole modulator at the slow and fast corners
 corners: cosim
-	for corner in $(CORNERS); do signoff sim $(CONFIG) typ --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do signoff sim $(SINE) typ --corner $$corner || exit 1; done
 	for corner in typ $(CORNERS); do signoff sim $(CONFIG) dc --corner $$corner || exit 1; done
 
 # DC run over fixed-seed mismatch samples

@@ -54,7 +54,7 @@ First review
      - 32 ticks a sample over 670 samples takes 19-29 min of CPU, which does not fit a 30 min CI.
      - serious
      - A 10.24 MHz logic clock with 16 ticks a sample; the 64-sample DC run is timed first and sizes the sine record.
-     - Bench times in the README. The 16-tick sample is built, but the whole modulator still runs far slower than the plan assumed, so CI misses its 30 minute aim (listed as ``ci-time``).
+     - Bench times and the CI time in the README. The 16-tick sample is built, but a sample still takes about 10 s of one core, so the sine run holds one tone period and runs outside CI through ``make typ`` (listed as ``ci-time``, ``typ-record`` and ``func_typ``).
    * - B3
      - With CS off the virtual ground in P1 the feedback factor rises from about 0.45 to 0.81, and the margin drops about 5 deg.
      - minor

@@ -53,7 +53,7 @@ You need ngspice 45 built with d_cosim, Verilator, the SKY130 PDK under
 project's sign-off tool `signoff`. On a fresh machine two commands do the
 work:
 
-    make typ      # the whole modulator at typical, its SNDR and doc/typ_spectrum.png
+    make typ      # the sine run at typical (about two hours), its SNDR and doc/typ_spectrum.png
     make test     # the measurement tests, then signoff run signoff/wavsti.toml
 
 `make test` is the test command, and `.ci/run` installs the packages and

@@ -120,3 +120,18 @@ W = 80, and the common mode sits within 22 mV of VCM at every corner run.
 stab_o1 rose from 0.205 to 0.218 V at slow_hot, but the crossing at ff,
 125 C and 1.6 V still reads 0.198 V, because V1 peaks at 1.13 V differential
 right after the input transfer (listed under crossings in `signoff/pending`).
+
+## Run time
+
+**CI did not finish within its two hours.** The sine run of 1344 samples
+took about 11 s of one core a sample, over four hours. XSPICE cuts the
+transient tolerance trtol from 7 to 1 for the whole circuit as soon as any A
+device is present, and the logic and its bridges are A devices. The decks now
+set xtrtol to 2 and raise the charge floor chgtol from 10 to 30 fC, which
+together halve the run time. Looser settings were tried first: trtol 7, or a
+100 fC floor, made the SAR return a code other than the one its sampled sum
+S = U + 2 V1 + V2 called for in 7 and 11 of 65 conversions of the DC run at
+typ (0 with the default tolerances), and with both V1 reached the rails. With
+the settings kept, 2 of 65 differ, both within 0.03 of a code step of a
+threshold. Even so a sample takes about 10 s, so the sine run holds one tone
+period and runs outside CI (`make typ`).
