@@ -9,7 +9,7 @@ RUNS     := build/signoff/wavsti.sim
 SINERUNS := build/signoff/wavsti-sine.sim
 CORNERS  := slow_hot slow_cold fast_cold
 
-.PHONY: all cosim test typ corners mismatch lint clean
+.PHONY: all cosim test typ logic corners mismatch lint clean
 
 all: cosim
 
@@ -20,6 +20,10 @@ $(COSIM): $(RTL) $(WRAPPER)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -b -q vlnggen -- --timescale 1ns/1ps $(abspath $(RTL)) $(abspath $(WRAPPER)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# Control logic against its model, with late and missing decisions
+logic:
+	sh benches/logic/run.sh
 
 lint:
 	verilator --lint-only -Wall $(RTL)

@@ -117,4 +117,4 @@ Second review
      - A comparison still running when P2 starts (bias not yet up, or a near-zero input) lets the bits and D change during the seven pulses, and a loop that is not re-armed can hang.
      - serious
      - The code for the DAC and CODE is latched at the end of P1 from the trial bits, so undecided bits take fixed values (the bit under trial at one, the rest at zero); VALIDs after P1 are ignored and the search restarts in every P1.
-     - Built in ``rtl/wavsti_ctrl.sv``; the logic's self-checking bench with late and missing VALID is not built yet (pending ``logic``).
+     - Built in ``rtl/wavsti_ctrl.sv``. The ``logic`` bench (``benches/logic``) gives one conversion in ten a decision after P1 and one in ten none, and checks CODE and all seven pulses against its model: rows logic_failures, logic_compared, logic_reset.
