@@ -9,7 +9,7 @@ RUNS     := build/signoff/wavsti.sim
 SINERUNS := build/signoff/wavsti-sine.sim
 CORNERS  := slow_hot slow_cold fast_cold
 
-.PHONY: all cosim test typ logic corners mismatch lint clean
+.PHONY: all cosim test typ logic flow corners mismatch lint clean
 
 all: cosim
 
@@ -24,6 +24,10 @@ $(COSIM): $(RTL) $(WRAPPER)
 # Control logic against its model, with late and missing decisions
 logic:
 	sh benches/logic/run.sh
+
+# Control logic through the stock OpenROAD flow, timed at slow and fast corners
+flow:
+	sh benches/flow/run.sh
 
 lint:
 	verilator --lint-only -Wall $(RTL)
