@@ -12,9 +12,9 @@ matching.
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the
 conversion control is synthesisable SystemVerilog that runs inside the
 transistor decks through ngspice's d_cosim with Verilator. The design is at
-its first cut: every figure below comes from the schematic. The model, the
-drawn integrator 1, the logic's own bench and flow, and the planted faults are
-listed in `signoff/pending`.
+its first cut: every circuit figure below comes from the schematic. The
+model, the drawn integrator 1 and the planted faults are listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -48,9 +48,10 @@ the way in `doc/failures.md`.
 
 ## Getting started
 
-You need ngspice 45 built with d_cosim, Verilator, the SKY130 PDK under
-`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and the
-project's sign-off tool `signoff`. On a fresh machine two commands do the
+You need ngspice 45 built with d_cosim, Verilator, Icarus Verilog, the
+OpenROAD flow under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy, matplotlib and pytest, and the project's sign-off tool
+`signoff`. On a fresh machine two commands do the
 work:
 
     make typ      # the sine run at typical (about two hours), its SNDR and doc/typ_spectrum.png
@@ -65,11 +66,83 @@ samples.
 
 ## Results
 
-Each figure is from the schematic, with the run that made it. A run named
-`signoff sim` is `signoff sim signoff/wavsti.toml BENCH --corner ...`.
+Every circuit figure below is from the schematic. Except for the sine run,
+all come from one run of `.ci/run` on a clean clone of this revision, that is
+`signoff run signoff/wavsti.toml` (CI in the tables). The sine run is
+`make typ`, which runs `signoff sim benches/sine.toml typ --corner typ`.
 
-RESULTS_TABLE
+| row | limit | typ | slow_hot | slow_cold | fast_cold | run |
+|---|---|---|---|---|---|---|
+| func_typ, SNDR of the sine run | >= 72 dB | SINE_SNDR | | | | SINE_RUN |
+| func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI |
+| stab_o1, V1 distance to a rail | >= 0.2 V | | 0.220 | 0.236 | | CI |
+| stab_o2, V2 distance to a rail | >= 0.2 V | | 0.575 | 0.518 | | CI |
+| idd, supply current | <= 0.8 mA | 0.433 | | | | CI |
+| pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 83.3 | 85.0 | 89.8 | 81.5 | CI |
+| pm2, integrator 2 (lower of P1 and P2) | >= 55 deg | 88.5 | 88.4 | 89.8 | 88.4 | CI |
+| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.0050 | 0.0107 | | CI |
+| cmp_offset, sigma of 30 samples | <= 5 mV | 1.91 | | | | CI |
+| startup_iref | >= 2 uA | 10.5 | 10.2 | 7.9 | 11.4 | CI |
+| startup_time | <= 20 us | 4.36 | 4.37 | 4.49 | 4.45 | CI |
+
+The project's own rows, from the design review:
+
+| row | limit | typ | slow_hot | slow_cold | fast_cold | run |
+|---|---|---|---|---|---|---|
+| ron_boot, bootstrapped switch | <= 1000 ohm | | | 179 | | CI |
+| ron_boost, boosted NMOS on a mid-rail node | <= 600 ohm | | | 463 | | CI |
+| ron_nmos, plain NMOS near ground | <= 600 ohm | | | 325 | | CI |
+| ron_pmos, lvt PMOS on VREFP | <= 3000 ohm | | | 2021 | | CI |
+| headroom_ota1, Vds beyond saturation | >= 0.1 V | | | 0.130 | | CI |
+| headroom_ota2 | >= 0.1 V | | | 0.246 | | CI |
+| headroom_bias | >= 0.1 V | | | 0.478 | | CI |
+| pm1_p2, integrator 1 in P2 | >= 70 deg | 85.1 | 86.4 | 89.8 | 83.9 | CI |
+| valid_stuck, precharges without VALID falling | 0 | 0 | 0 | 0 | 0 | CI |
+| valid_early, VALID ahead of the decision | 0 | 0 | 0 | 0 | 0 | CI |
+| cmp_decide, clock to VALID at 1 mV | <= 30 ns | 2.98 | 3.93 | 4.48 | 2.51 | CI |
+| sar_sign, trial thresholds of the wrong sign | 0 | 0 | 0 | 0 | 0 | CI |
+| int2_gain, step gain of integrator 2 | 0.99 to 1.01 | 0.998 | 0.998 | 0.997 | 0.998 | CI |
+| sardly_rise, SAR delay cell | 1 to 10 ns | 1.58 | 1.36 | 1.94 | 1.91 | CI |
+
+The control logic runs in Icarus Verilog against a model in its testbench
+(`make logic`). One conversion in ten gets a decision after P1 and one in ten
+gets none; CODE and every DAC pulse must match the model's.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| logic_failures, mismatches against the model | 0 | 0 | CI |
+| logic_compared, conversions compared | >= 1000 | 1200 | CI |
+| logic_reset, unknown output bits in reset | 0 | 0 | CI |
+| flow_setup, worst setup slack, 5 % derate | >= 0 ns | 0.107 (ss, -40 C, 1.6 V) | CI |
+| flow_hold, worst hold slack, 5 % derate | >= 0 ns | 0.217 (ff, -40 C, 1.95 V) | CI |
+| flow_violations, left by the detailed router | 0 | 0 | CI |
+
+`make flow` runs the kit's stock OpenROAD flow (sky130hd) on the logic and
+times the routed netlist with its parasitics at ss 100 C and -40 C at 1.6 V
+and ff -40 C and 100 C at 1.95 V (`benches/flow/constraint.sdc` says what is
+timed).
+
+The model rows, the drawn integrator 1, the logic's current and the planted
+faults are not built yet, and `signoff/pending` lists them with every
+other open item.
 
 ## Run times
 
-RUN_TIMES
+The whole modulator has about 700 transistors and takes about 10 s of one
+core for each sample, so its benches dominate. In the CI run on 8 cores the
+64-sample DC run took 588 to 849 s at each corner, pm1 64 to 158 s, the SAR
+bench about 70 s, settle 68 s, each of the 34 comparator runs about 12 s and
+the other benches less than 30 s. `.ci/run` took 978 s in all.
+
+The sine run is kept out of CI. Its record is one tone period: the reset,
+two start-up samples, 64 settling samples and 640 samples read, 1125 us of
+simulated time. SINE_TIME Two periods, as planned, would take about four
+hours.
+
+The modulator decks set `xtrtol` to 2 and `chgtol` to 30 fC, which halves
+their time. XSPICE cuts trtol to 1 for the whole circuit once the logic is
+present. Looser settings changed the SAR's decisions, so they are not used
+(see `doc/failures.md`). ngspice prints the occasional "XSPICE time is behind
+vtime" from d_cosim (36 times in the DC run at typ, 118 at fast_cold, each
+a few picoseconds); the runs complete and their codes are read at the P1
+edges.

@@ -132,6 +132,16 @@ together halve the run time. Looser settings were tried first: trtol 7, or a
 100 fC floor, made the SAR return a code other than the one its sampled sum
 S = U + 2 V1 + V2 called for in 7 and 11 of 65 conversions of the DC run at
 typ (0 with the default tolerances), and with both V1 reached the rails. With
-the settings kept, 2 of 65 differ, both within 0.03 of a code step of a
-threshold. Even so a sample takes about 10 s, so the sine run holds one tone
+the settings kept, 1 to 3 of 65 differ at the four corners of the CI run,
+each within 0.04 of a code step of a threshold. Even so a sample takes about 10 s, so the sine run holds one tone
 period and runs outside CI (`make typ`).
+
+## Control logic
+
+**Negative setup slack of -0.50 ns at ss, -40 C, 1.6 V.** The first
+constraints timed SARCLK as an output of the VALID clock (5 ns period), so
+the half-cycle path from VALID falling to SARCLK was held to the next VALID
+rise. That order is set by the handshake itself, because the comparator only
+returns VALID after SARCLK has risen again and passed the SAR delay cell.
+SARCLK is now left untimed, the trial bits B keep their constraint, and the
+worst setup slack is 0.11 ns.
