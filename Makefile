@@ -38,9 +38,10 @@ test: cosim
 	signoff run $(CONFIG)
 
 # Whole modulator at typical, with its spectrum
+# Plot the spectrum even when the row is missed, then return the run's status
 typ: cosim
-	signoff sim $(SINE) typ --corner typ
-	python3 -m meas.spectrum --dir $(SINERUNS).typ/spec/typ/typ --plot doc/typ_spectrum.png
+	signoff sim $(SINE) typ --corner typ; status=$$?; \
+	python3 -m meas.spectrum --dir $(SINERUNS).typ/spec/typ/typ --plot doc/typ_spectrum.png && exit $$status
 
 # Whole modulator at the slow and fast corners
 corners: cosim

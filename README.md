@@ -67,13 +67,16 @@ samples.
 ## Results
 
 Every circuit figure below is from the schematic. Except for the sine run,
-all come from one run of `.ci/run` on a clean clone of this revision, that is
+all come from one run of `.ci/run` on a clean clone at commit 5e009c3, that is
 `signoff run signoff/wavsti.toml` (CI in the tables). The sine run is
 `make typ`, which runs `signoff sim benches/sine.toml typ --corner typ`.
+The sine run misses its row: it reads 62.5 dB against 72 dB, with second and
+third harmonics near -58 dBc, and the cause is not traced yet. Its spectrum
+is `doc/typ_spectrum.png`.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
-| func_typ, SNDR of the sine run | >= 72 dB | SINE_SNDR | | | | SINE_RUN |
+| func_typ, SNDR of the sine run | >= 72 dB | 62.5, unmet | | | | make typ at commit e4ccc22 |
 | func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI |
 | stab_o1, V1 distance to a rail | >= 0.2 V | | 0.220 | 0.236 | | CI |
 | stab_o2, V2 distance to a rail | >= 0.2 V | | 0.575 | 0.518 | | CI |
@@ -130,14 +133,16 @@ other open item.
 
 The whole modulator has about 700 transistors and takes about 10 s of one
 core for each sample, so its benches dominate. In the CI run on 8 cores the
-64-sample DC run took 588 to 849 s at each corner, pm1 64 to 158 s, the SAR
-bench about 70 s, settle 68 s, each of the 34 comparator runs about 12 s and
-the other benches less than 30 s. `.ci/run` took 978 s in all.
+64-sample DC run took 564 to 788 s at each corner, the flow 450 s, pm1 59 to
+151 s, the SAR bench about 65 s, settle 65 s, each of the 34 comparator runs
+about 12 s and the other benches, the logic bench among them, less than 30 s.
+`.ci/run` took 914 s in all.
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
 two start-up samples, 64 settling samples and 640 samples read, 1125 us of
-simulated time. SINE_TIME Two periods, as planned, would take about four
-hours.
+simulated time. It took 100 minutes on one core (`make typ` at commit
+e4ccc22, with other runs on the machine). Two periods, as planned, would take
+about four hours.
 
 The modulator decks set `xtrtol` to 2 and `chgtol` to 30 fC, which halves
 their time. XSPICE cuts trtol to 1 for the whole circuit once the logic is

@@ -121,6 +121,18 @@ stab_o1 rose from 0.205 to 0.218 V at slow_hot, but the crossing at ff,
 125 C and 1.6 V still reads 0.198 V, because V1 peaks at 1.13 V differential
 right after the input transfer (listed under crossings in `signoff/pending`).
 
+## Sine run
+
+**SNDR of 62.5 dB against 72 dB.** The first sine run at typ (one tone
+period, `make typ` at commit e4ccc22) has its in-band error at 1 and 2 kHz,
+at -72 dB in each bin where the ideal loop of the architecture has -115 dB,
+and a fit of the record gives second and third harmonics near -58 dBc. The
+shaped noise above 3 kHz is close to the ideal loop's. The cause is not
+traced yet. The first suspect is OTA1's gain over the output swing, because
+the charge that integrator 1 leaves on its virtual grounds, V1 / A, is not
+shaped and becomes distortion when A falls at the ends of the swing. The
+input transfer through the 1 kohm source is the second.
+
 ## Run time
 
 **CI did not finish within its two hours.** The sine run of 1344 samples
