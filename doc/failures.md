@@ -123,15 +123,18 @@ right after the input transfer (listed under crossings in `signoff/pending`).
 
 ## Sine run
 
-**SNDR of 62.5 dB against 72 dB.** The first sine run at typ (one tone
-period, `make typ` at commit e4ccc22) has its in-band error at 1 and 2 kHz,
-at -72 dB in each bin where the ideal loop of the architecture has -115 dB,
-and a fit of the record gives second and third harmonics near -58 dBc. The
-shaped noise above 3 kHz is close to the ideal loop's. The cause is not
-traced yet. The first suspect is OTA1's gain over the output swing, because
-the charge that integrator 1 leaves on its virtual grounds, V1 / A, is not
-shaped and becomes distortion when A falls at the ends of the swing. The
-input transfer through the 1 kohm source is the second.
+**SNDR of 62.5 dB against 72 dB.** The first sine run at typ (one tone period,
+`make typ` at commit e4ccc22) has its in-band error at 1 and 2 kHz, at -72 dB
+in each bin where the ideal loop of the architecture has -115 dB, and a fit of
+the record gives second and third harmonics near -58 dBc. The shaped noise
+above 3 kHz is close to the ideal loop's. The cause is not traced yet. OTA1's
+gain over the swing is not enough to explain it: pm1 at typ gives 63.5 dB at
+the centre and 61.1 dB with the outputs at +/-0.55 V a side, which by estimate
+leaves harmonics near -76 dBc. Still to be ruled out are the input transfer
+through the 1 kohm source and the bootstrapped input switch, and the accuracy
+of the transient itself: after three samples V1 differed by 0.2 to 0.4 mV
+between ngspice's default tolerances and reltol 1e-4, about -65 dB of the
+signal.
 
 ## Run time
 
