@@ -68,12 +68,11 @@ def single_period_sndr(samples, sample_rate=SAMPLE_RATE, band=BAND):
     basis = np.column_stack((np.ones(count), np.sin(phase), np.cos(phase)))
     fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
     signal = (fit[1] ** 2 + fit[2] ** 2) / 2
-    rest = samples - basis @ fit
-    window = np.hanning(count + 1)[:-1]
     top = int(np.floor(band * count / sample_rate))
     if top < 2:
         raise ValueError("the band holds no bin outside the signal")
-    power = np.abs(np.fft.rfft(rest * window)) ** 2
+    power = spectrum(samples - basis @ fit)
+    window = np.hanning(count + 1)[:-1]
     noise = 2 * power[1:top + 1].sum() / (count * np.sum(window ** 2))
     if noise <= 0:
         return float("inf")
