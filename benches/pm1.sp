@@ -1,4 +1,5 @@
 WAVSTI integrator 1 loop gain in P2 and P1
+.include ../ip/bias.spice
 .include ../ip/ota1.spice
 
 * The loop is broken at both amplifier outputs by a Tian probe, driven in
@@ -23,8 +24,9 @@ WAVSTI integrator 1 loop gain in P2 and P1
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.8
 Vcmi vcmi 0 0.5
-Ibias pb 0 10u
-Xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The bias block has its own supply source, so that i(vdd) is the amplifier's.
+Vddbias vddbias 0 {vdd}
+Xbias pb pb2 nbcmp vddbias 0 wavsti_bias
 
 * phase gates
 Vp1 p1 0 {on1}
@@ -174,7 +176,7 @@ foreach device xloadp xloadn xdrivep xdriven
     set worst = $&extra
   end
 end
-let current = -i(vdd)*1e6 - 10
+let current = -i(vdd)*1e6
 echo "current_ua = $&current"
 echo "op_margin_v = $worst"
 

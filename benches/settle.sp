@@ -1,4 +1,5 @@
 WAVSTI integrator 1 settling through the worst code sequence
+.include ../ip/bias.spice
 .include ../ip/switches.spice
 .include ../ip/ota1.spice
 .include ../ip/int1.spice
@@ -24,8 +25,7 @@ Vcm vcmsrc 0 0.8
 Rcm vcmsrc vcm 20
 Vcmi vcmisrc 0 0.5
 Rcmi vcmisrc vcmi 20
-Ibias pb 0 10u
-Xbias pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xbias pb pb2 nbcmp vdd 0 wavsti_bias
 
 * input: zero, then -FS, then +FS, each changed in the middle of the sample before
 Vu u 0 PWL(0 0 {tstart + 24*tick} 0 {tstart + 24*tick + 2n} -1 {tstart + 40*tick} -1 {tstart + 40*tick + 2n} 1)
