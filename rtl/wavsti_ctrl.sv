@@ -17,9 +17,13 @@ module wavsti_ctrl (
     output logic [2:0] CODE
 );
 
+    localparam int CHARGE_SAMPLES = 4;
+
     logic [1:0] reset_sync;
     logic [3:0] tick;
     logic [3:0] tick_next;
+    logic [2:0] charged;
+    logic       charging;
     logic       running;
     logic       active;
     logic       sar_window;
@@ -41,15 +45,26 @@ module wavsti_ctrl (
         if (!RST_N) tick <= 4'd0;
         else        tick <= tick_next;
 
-    // Start at a sample boundary. The SAR array tracks the input through
-    // reset while both integrators are shorted, so the first P1 already
-    // converts S = U and both loop states start from zero.
-    always_ff @(posedge CLK or negedge RST_N)
-        if (!RST_N)                 running <= 1'b0;
-        else if (!reset_sync[1])    running <= 1'b0;
-        else if (tick_next == 4'd0) running <= 1'b1;
+    // Hold RST for CHARGE_SAMPLES whole samples after the release. P2 opens
+    // in ticks 0 and 1 of each, so that every booster and bootstrap clocked
+    // by P2 charges before the first conversion; while RST_N is low P2 stays
+    // high and nothing charges.
+    assign charging = reset_sync[1] && !running;
 
-    assign active = reset_sync[1] && (running || tick_next == 4'd0);
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N)                                        charged <= 3'd0;
+        else if (charging && tick_next == 4'd0 && charged != 3'(CHARGE_SAMPLES))
+                                                           charged <= charged + 3'd1;
+
+    // Start at the sample boundary after the last charge sample. The SAR
+    // array tracks the input through reset while both integrators are
+    // shorted, so the first P1 already converts S = U and both loop states
+    // start from zero.
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N)                                                     running <= 1'b0;
+        else if (charged == 3'(CHARGE_SAMPLES) && tick_next == 4'd0)   running <= 1'b1;
+
+    assign active = running || (charged == 3'(CHARGE_SAMPLES) && tick_next == 4'd0);
 
     // Register the phases
     always_ff @(posedge CLK or negedge RST_N)
@@ -63,7 +78,7 @@ module wavsti_ctrl (
         end else begin
             RST        <= !active;
             P1         <= active && tick_next < 4'd2;
-            P2         <= !(active && tick_next < 4'd2);
+            P2         <= !((active || charging) && tick_next < 4'd2);
             P3         <= active && tick_next >= 4'd2 && !tick_next[0];
             P4         <= active && tick_next >= 4'd2 && tick_next[0];
             sar_window <= active && tick_next < 4'd2;

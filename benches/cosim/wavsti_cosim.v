@@ -7,8 +7,30 @@ module wavsti_cosim (
     output wire [12:0] outputs
 );
 
+    wire p2;
+    wire rst;
+
+    // Every flop starts at 0 in the Verilator model, and d_cosim hands that
+    // state to the operating point. P2 and RST, whose reset level is high,
+    // therefore leave inverted and the deck inverts them back, so that the
+    // operating point sees the levels that the flops take in silicon from the
+    // first nanosecond.
+    assign outputs[11] = !p2;
+    assign outputs[3]  = !rst;
+
     // inputs: CLK RST_N CMP_P CMP_N VALID, most significant first
-    // outputs: P1 P2 P3 P4 D SARCLK B2 B1 B0 RST CODE2 CODE1 CODE0
+    // outputs: P1 P2_N P3 P4 D SARCLK B2 B1 B0 RST_N CODE2 CODE1 CODE0
+    wire p1 = outputs[12];
+
+    // Report progress every 32 conversions of a long run
+    integer conversions = 0;
+
+    always @(posedge p1) begin
+        conversions = conversions + 1;
+        if (conversions % 32 == 0)
+            $display("progress: %0d conversions, %.1f us simulated", conversions, $realtime / 1000.0);
+    end
+
     wavsti_ctrl control (
         .CLK    (inputs[4]),
         .RST_N  (inputs[3]),
@@ -16,13 +38,13 @@ module wavsti_cosim (
         .CMP_N  (inputs[1]),
         .VALID  (inputs[0]),
         .P1     (outputs[12]),
-        .P2     (outputs[11]),
+        .P2     (p2),
         .P3     (outputs[10]),
         .P4     (outputs[9]),
         .D      (outputs[8]),
         .SARCLK (outputs[7]),
         .B      (outputs[6:4]),
-        .RST    (outputs[3]),
+        .RST    (rst),
         .CODE   (outputs[2:0])
     );
 

@@ -7,6 +7,7 @@ module tb_wavsti_ctrl;
     localparam real TICK = 97.65625;
     localparam int  SAMPLES = 1200;
     localparam real NEVER = -1.0;
+    localparam int  CHARGE_SAMPLES = 4;
 
     logic       CLK = 1'b0;
     logic       RST_N = 1'bx;
@@ -89,6 +90,30 @@ module tb_wavsti_ctrl;
             @(negedge CLK);
             for (int i = 0; i < 14; i++)
                 if ($isunknown(outputs[i])) unknown++;
+            if (P2 !== 1'b1 || RST !== 1'b1) begin
+                failures++;
+                $display("P2 %b and RST %b during the power-on hold, expected 1 and 1", P2, RST);
+            end
+        end
+    endtask
+
+    // Count the charge pulses of P2 between the release and the first P1.
+    // Each must last two ticks with RST held and no other phase active.
+    int charges = 0;
+    real opened;
+
+    task automatic check_charge();
+        forever begin
+            @(negedge P2 or posedge P1 or posedge P3 or posedge P4);
+            if (P1 || P3 || P4) return;
+            opened = $realtime;
+            @(posedge P2 or posedge P1 or posedge P3 or posedge P4);
+            if (P1 || P3 || P4) return;
+            charges++;
+            if (RST !== 1'b1 || $realtime - opened < 1.9 * TICK || $realtime - opened > 2.1 * TICK) begin
+                failures++;
+                $display("charge pulse at %0t ns: %0.1f ns long, RST %b", $time, $realtime - opened, RST);
+            end
         end
     endtask
 
@@ -102,9 +127,14 @@ module tb_wavsti_ctrl;
         check_reset();
         #(2000.0 - 20 * TICK);
         @(negedge CLK) RST_N = 1'b1;
+        check_charge();
+        if (charges != CHARGE_SAMPLES || !P1 || RST !== 1'b0) begin
+            failures++;
+            $display("%0d charge pulses before the first conversion, expected %0d", charges, CHARGE_SAMPLES);
+        end
 
         for (int sample = 0; sample < SAMPLES; sample++) begin
-            @(posedge P1);
+            if (sample > 0) @(posedge P1);
             trial = 0;
             level = $urandom_range(7999) / 1000.0 + 0.0005;
             kind = $urandom_range(9);
@@ -135,6 +165,7 @@ module tb_wavsti_ctrl;
             compared++;
         end
 
+        $display("%0d charge pulses in reset", charges);
         $display("%0d conversions, %0d with a late decision, %0d with a missing one", compared, late, missing);
         $display("failures = %0d", failures);
         $display("compared = %0d", compared);
