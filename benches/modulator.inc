@@ -41,12 +41,21 @@ CRST rstn 0 20f
 
 * control logic through d_cosim, with explicit bridge edges
 aadc [clk rstn cmpp cmpn valid] [dclk drstn dcmpp dcmpn dvalid] bridge_in
-adut [dclk drstn dcmpp dcmpn dvalid] [dp1 dp2 dp3 dp4 dd dsar db2 db1 db0 drst dc2 dc1 dc0] control
+adut [dclk drstn dcmpp dcmpn dvalid] [dp1 dp2b dp3 dp4 dd dsar db2 db1 db0 drstb dc2 dc1 dc0] control
+ainvp2 dp2b dp2 invert
+ainvrst drstb drst invert
 adac [dp1 dp2 dp3 dp4 dd dsar db2 db1 db0 drst] [p1 p2r p3r p4r dr sarr b2 b1 b0 rstr] bridge_out
 acode [dc2 dc1 dc0] [c2 c1 c0] bridge_out
 .model bridge_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
 .model control d_cosim simulation="$ROOT/build/cosim/wavsti_cosim.so" delay=100p
+.model invert d_inverter(rise_delay=1p fall_delay=1p)
 
 * modulator
 XDUT inp inn vrefp vrefn vqp vqn vcm vcmi p1 p2r p3r p4r dr sarr b2 b1 b0 rstr cmpp cmpn valid vdd 0 wavsti
+
+* Device bypass leaves about 450 uV rms of error in V1's increment every
+* sample, so it stays off. A charge floor of 30 fC lets tiny gate and
+* junction charges take longer steps; at 100 fC the SAR's decisions stopped
+* following the sampled sum.
+.option klu bypass=0 chgtol=3e-14

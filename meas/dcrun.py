@@ -12,6 +12,12 @@ from meas import wrdata
 
 FULL_SCALE = 2.0
 CYCLES = 64
+TICK = 1 / 10.24e6
+FIRST = 4
+
+# Quantizer thresholds on S = U + 2 V1 + V2, in volts for Vr = 1 V
+THRESHOLDS = np.array([-6, -4, -2, 0, 2, 4, 6]) / 7
+STEP = 2 / 7
 
 
 def mean_error_pct(stream, input_volts, cycles=CYCLES, reference=1.0):
@@ -48,6 +54,64 @@ def mean_current(table, start, stop, path="table"):
     return float(np.trapezoid(values, grid) / (stop - start))
 
 
+def quantize(total):
+    """Code that the SAR owes a sampled sum S."""
+    return np.searchsorted(THRESHOLDS, total, side="right")
+
+
+def falling_edges(time, vector, level):
+    """Times at which a vector falls through a level, interpolated."""
+    above = vector > level
+    index = np.flatnonzero(above[:-1] & ~above[1:])
+    fraction = (vector[index] - level) / (vector[index] - vector[index + 1])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sampled_sums(table, path="table"):
+    """Times and values of S = U + 2 V1 + V2 where the array samples it.
+
+    The top plates open on the falling edge of P2E, which freezes their
+    charge, so the bottom plates' voltages at that edge are the sample. V2
+    sits on two unit plates and is averaged.
+    """
+    time = table[next(iter(table))]
+    supply = wrdata.column(table, "vdd", path)
+    edge = falling_edges(time, wrdata.column(table, "p2e", path), supply.max() / 2)
+    if len(edge) == 0:
+        raise wrdata.BadTable(f"{path}: P2E never falls")
+    plate = {name: np.interp(edge, time, wrdata.column(table, name, path)) for name in ("u", "v1", "v2", "v2s")}
+    return edge, plate["u"] + 2 * plate["v1"] + (plate["v2"] + plate["v2s"]) / 2
+
+
+def first_code_errors(stream, edges, sample_times, sums, count=FIRST, margin=0.1 * STEP):
+    """Conversions among the first count whose code disagrees with the sampled sum.
+
+    The code read at P1 edge j + 1 is the decision of the conversion that
+    starts at edge j, on the sum sampled by the P2E edge nearest edge j. A
+    code one step off counts only where the sum lies farther than margin
+    from the threshold between the two codes.
+    """
+    stream = np.asarray(stream)
+    if len(stream) < count + 1:
+        raise ValueError(f"{len(stream)} codes, {count + 1} needed")
+    errors = []
+    for j in range(count):
+        nearest = np.argmin(np.abs(sample_times - edges[j]))
+        if abs(sample_times[nearest] - edges[j]) > TICK:
+            raise wrdata.BadTable(f"no sample of the array within a tick of P1 edge {j}")
+        total = sums[nearest]
+        owed = int(quantize(total))
+        code = int(stream[j + 1])
+        print(f"conversion {j + 1}: S = {total:+.4f} V, code {code}, owed {owed}", flush=True)
+        if code == owed:
+            continue
+        threshold = THRESHOLDS[min(code, owed)]
+        if abs(code - owed) == 1 and abs(total - threshold) <= margin:
+            continue
+        errors.append(j + 1)
+    return errors
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="figures of the DC run")
     parser.add_argument("--input", type=float, required=True, help="differential input in volts")
@@ -68,9 +132,10 @@ def main(argv=None):
 
     print(f"reading waveforms from {folder / 'dc_wave.txt'}", flush=True)
     wave = wrdata.read(folder / "dc_wave.txt")
-    start = edges[0]
-    wrdata.figure("o1_headroom_v", headroom(wave, ("o1p", "o1n"), start, "dc_wave.txt"))
-    wrdata.figure("o2_headroom_v", headroom(wave, ("o2p", "o2n"), start, "dc_wave.txt"))
+    wrdata.figure("o1_headroom_v", headroom(wave, ("o1p", "o1n"), 0.0, "dc_wave.txt"))
+    wrdata.figure("o2_headroom_v", headroom(wave, ("o2p", "o2n"), 0.0, "dc_wave.txt"))
+    sample_times, sums = sampled_sums(wave, "dc_wave.txt")
+    wrdata.figure("first_code_errors", len(first_code_errors(stream, edges, sample_times, sums)))
     last = edges[-1 - args.current_cycles:]
     wrdata.figure("idd_ma", 1e3 * mean_current(wave, last[0], last[-1], "dc_wave.txt"))
     return 0

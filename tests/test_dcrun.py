@@ -65,3 +65,68 @@ def test_mean_current_outside_the_run_fails():
 def test_missing_run_folder_fails(tmp_path):
     with pytest.raises(wrdata.BadTable):
         dcrun.main(["--input", "0.8", "--dir", str(tmp_path)])
+
+
+def test_quantizer_thresholds_and_ends():
+    step = 2 / 7
+    assert list(dcrun.quantize(np.array([-2.0, -5 * step / 2, -0.01, 0.01, 0.8, 2.0]))) == [0, 1, 3, 4, 6, 7]
+    assert dcrun.quantize(0.8) == 6
+    assert dcrun.quantize(-0.8) == 1
+
+
+def sampling_table(sums, edge_times, vdd=1.8):
+    # P2E falls at each edge; the plates hold u = S, v1 = v2 = 0 there
+    time = np.sort(np.concatenate([edge_times - 1e-9, edge_times + 1e-9, [0.0, edge_times[-1] + 1e-6]]))
+    p2e = np.where(np.isin(time, edge_times - 1e-9) | (time == 0.0), vdd, 0.0)
+    u = np.interp(time, edge_times, sums)
+    zero = np.zeros_like(time)
+    return {"time": time, "vdd": np.full_like(time, vdd), "p2e": p2e, "u": u, "v1": zero, "v2": zero, "v2s": zero}
+
+
+def test_sampled_sum_weights_each_plate():
+    time = np.array([0.0, 1e-6, 2e-6])
+    wave = {"time": time, "vdd": np.full(3, 1.6), "p2e": np.array([1.6, 1.6, 0.0]),
+            "u": np.full(3, 0.1), "v1": np.full(3, 0.2), "v2": np.full(3, 0.3), "v2s": np.full(3, 0.1)}
+    edges, sums = dcrun.sampled_sums(wave)
+    assert edges == pytest.approx([1.5e-6])
+    assert sums == pytest.approx([0.1 + 0.4 + 0.2])
+
+
+def test_sampled_sum_without_a_p2e_edge_fails():
+    wave = {"time": np.array([0.0, 1.0]), "vdd": np.full(2, 1.6), "p2e": np.full(2, 1.6),
+            "u": np.zeros(2), "v1": np.zeros(2), "v2": np.zeros(2), "v2s": np.zeros(2)}
+    with pytest.raises(wrdata.BadTable):
+        dcrun.sampled_sums(wave)
+
+
+def test_first_codes_that_follow_their_sums_pass():
+    edges = np.arange(1, 6) * 1.5625e-6
+    sums = np.array([0.8, -0.1, 0.3, -0.7, 0.0])
+    stream = [3] + [int(dcrun.quantize(s)) for s in sums]
+    assert dcrun.first_code_errors(stream, edges, edges + 2e-9, sums) == []
+
+
+def test_a_wrong_first_code_is_found_in_either_position():
+    edges = np.arange(1, 6) * 1.5625e-6
+    sums = np.array([0.8, -0.1, 0.3, -0.7, 0.0])
+    owed = [3] + [int(dcrun.quantize(s)) for s in sums]
+    early = list(owed)
+    early[1] = 0
+    late = list(owed)
+    late[4] = 7
+    assert dcrun.first_code_errors(early, edges, edges, sums) == [1]
+    assert dcrun.first_code_errors(late, edges, edges, sums) == [4]
+
+
+def test_one_step_off_near_a_threshold_is_allowed_but_not_far_from_it():
+    edges = np.arange(1, 6) * 1.5625e-6
+    near = np.array([4 / 7 + 0.01, 0.5, 0.5, 0.5, 0.5])
+    far = np.array([4 / 7 + 0.1, 0.5, 0.5, 0.5, 0.5])
+    assert dcrun.first_code_errors([3, 5, 5, 5, 5, 5], edges, edges, near) == []
+    assert dcrun.first_code_errors([3, 5, 5, 5, 5, 5], edges, edges, far) == [1]
+
+
+def test_first_codes_without_a_nearby_sample_fail():
+    edges = np.arange(1, 6) * 1.5625e-6
+    with pytest.raises(wrdata.BadTable):
+        dcrun.first_code_errors([3] * 6, edges, edges + 1e-6, np.zeros(5))
