@@ -6,10 +6,9 @@ COSIM    := build/cosim/wavsti_cosim.so
 RTL      := rtl/wavsti_ctrl.sv
 WRAPPER  := benches/cosim/wavsti_cosim.v
 RUNS     := build/signoff/wavsti.sim
-SINERUNS := build/signoff/wavsti-sine.sim
 CORNERS  := slow_hot slow_cold fast_cold
 
-.PHONY: all cosim test typ logic flow corners mismatch lint clean
+.PHONY: all cosim test typ sine logic flow corners mismatch accuracy lint clean
 
 all: cosim
 
@@ -37,20 +36,32 @@ test: cosim
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
-# Whole modulator at typical, with its spectrum
-# Plot the spectrum even when the row is missed, then return the run's status
+# Whole modulator with a sine, at typical and at the other corners.
+# The runs share one folder, so start them together: make sine SINECORNERS="typ slow_hot"
+SINECORNERS := typ $(CORNERS)
+
 typ: cosim
-	signoff sim $(SINE) typ --corner typ; status=$$?; \
-	python3 -m meas.spectrum --dir $(SINERUNS).typ/spec/typ/typ --plot doc/typ_spectrum.png && exit $$status
+	sh benches/sine.sh typ
 
-# Whole modulator at the slow and fast corners
 corners: cosim
-	for corner in $(CORNERS); do signoff sim $(SINE) typ --corner $$corner || exit 1; done
-	for corner in typ $(CORNERS); do signoff sim $(CONFIG) dc --corner $$corner || exit 1; done
+	sh benches/sine.sh $(CORNERS)
 
-# DC run over fixed-seed mismatch samples
+sine: cosim
+	sh benches/sine.sh $(SINECORNERS)
+
+# DC run over fixed-seed mismatch samples at typical and slow_cold
 mismatch: cosim
-	signoff sim $(CONFIG) dc --corner typ --samples 5
+	signoff sim $(CONFIG) dc --corner typ,slow_cold --samples 5
 
 clean:
 	rm -rf build
+
+# Decks' tolerances against a tight reference, over the first conversions of
+# the sine run at typical
+ACCURACY := build/signoff/wavsti-accuracy.sim
+
+accuracy: cosim
+	signoff sim benches/accuracy.toml deck --corner typ & \
+	signoff sim benches/accuracy.toml reference --corner typ; status=$$?; wait $$! || status=1; \
+	python3 -m meas.accuracy --deck $(ACCURACY).deck/spec/deck/typ \
+	    --reference $(ACCURACY).reference/spec/reference/typ && exit $$status
