@@ -14,14 +14,29 @@ SAMPLE_RATE = 640e3
 TONE = 1e3
 BAND = 5e3
 SETTLING = 64
+BLOCKS = 8
+
+
+def hann(count):
+    """Periodic Hann window of a record of count samples."""
+    return np.hanning(count + 1)[:-1]
 
 
 def spectrum(samples):
     """One-sided power spectrum of a record through a Hann window."""
     samples = np.asarray(samples, dtype=float)
     samples = samples - samples.mean()
-    window = np.hanning(len(samples) + 1)[:-1]
-    return np.abs(np.fft.rfft(samples * window)) ** 2
+    return np.abs(np.fft.rfft(samples * hann(len(samples)))) ** 2
+
+
+def checked(samples):
+    """The record as a float array, failing on a record that can't be a code stream."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise ValueError("the record is not a row of finite samples")
+    if len(samples) and np.ptp(samples) == 0:
+        raise ValueError("the record never changes, so it holds no tone")
+    return samples
 
 
 def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
@@ -34,6 +49,7 @@ def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
     two periods its window copy would fall into the signal's lower bin.
     A record of one period is read by single_period_sndr.
     """
+    samples = checked(samples)
     count = len(samples)
     periods = count * tone / sample_rate
     if abs(periods - round(periods)) > 1e-9 or round(periods) < 1:
@@ -53,30 +69,57 @@ def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
     return 10 * np.log10(signal / noise)
 
 
+def fit_tone(samples, periods=1):
+    """Power of the tone fitted to a record, and the residual after the tone and the mean.
+
+    The fit is weighted by the Hann window, which keeps the shaped noise's
+    jump at the record's ends out of the fitted tone. The same weights tie
+    each bin to its neighbours, so the second and third harmonics are fitted
+    alongside and left in the residual. Without them a second harmonic
+    would pull the tone of a one-period record and hide up to 5 dB of itself.
+    """
+    samples = checked(samples)
+    count = len(samples)
+    phase = 2 * np.pi * periods * np.arange(count) / count
+    columns = [np.ones(count)]
+    for order in (1, 2, 3):
+        columns += [np.sin(order * phase), np.cos(order * phase)]
+    basis = np.column_stack(columns)
+    weight = np.sqrt(hann(count))
+    fit, *_ = np.linalg.lstsq(basis * weight[:, None], samples * weight, rcond=None)
+    power = (fit[1] ** 2 + fit[2] ** 2) / 2
+    return power, samples - basis[:, :3] @ fit[:3]
+
+
 def single_period_sndr(samples, sample_rate=SAMPLE_RATE, band=BAND):
     """SNDR in dB of a record of exactly one tone period.
 
-    With one period the window's lower signal bin is bin 0, where the
-    tone's two sidebands add with its phase, so the bins can't give the
-    signal. The tone and the mean are fitted by least squares instead, and
-    the noise is the rest in bins 1 to the band edge through the same Hann
-    window, scaled so that white noise reads its share of the variance.
+    With one period the tone sits in bin 1 beside the mean, so its power
+    comes from fit_tone. The noise is the residual's Hann spectrum from bin 2
+    to the band edge, scaled so that white noise reads its share of the
+    variance. Bins 0 and 1 are left out because the weighted fit has emptied
+    them of all but a sixth of any second harmonic. A white floor therefore
+    reads 1 dB low over a 5 kHz band, while shaped noise holds almost
+    nothing there.
     """
-    samples = np.asarray(samples, dtype=float)
+    samples = checked(samples)
     count = len(samples)
-    phase = 2 * np.pi * np.arange(count) / count
-    basis = np.column_stack((np.ones(count), np.sin(phase), np.cos(phase)))
-    fit, *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    signal = (fit[1] ** 2 + fit[2] ** 2) / 2
     top = int(np.floor(band * count / sample_rate))
     if top < 2:
         raise ValueError("the band holds no bin outside the signal")
-    power = spectrum(samples - basis @ fit)
-    window = np.hanning(count + 1)[:-1]
-    noise = 2 * power[1:top + 1].sum() / (count * np.sum(window ** 2))
+    signal, residual = fit_tone(samples)
+    power = spectrum(residual)
+    noise = 2 * power[2:top + 1].sum() / (count * np.sum(hann(count) ** 2))
     if noise <= 0:
         return float("inf")
     return 10 * np.log10(signal / noise)
+
+
+def block_means(samples, blocks=BLOCKS):
+    """Means of the residual after the tone and the mean, over equal blocks of the record."""
+    periods = round(len(samples) * TONE / SAMPLE_RATE)
+    _, residual = fit_tone(samples, periods)
+    return np.array([block.mean() for block in np.array_split(residual, blocks)])
 
 
 def record(levels, settling=SETTLING, sample_rate=SAMPLE_RATE, tone=TONE):
@@ -105,6 +148,11 @@ def main(argv=None):
     print(f"record: {len(samples)} samples after {SETTLING} settling samples", flush=True)
     wrdata.figure("samples", len(samples))
     wrdata.figure("sndr_db", sndr(samples), digits=5)
+
+    # show any start-up tail
+    means = " ".join(f"{mean:+.1e}" for mean in block_means(samples))
+    print(f"residual block means over {BLOCKS} blocks of {len(samples) // BLOCKS} samples (full scale 1): {means}", flush=True)
+
     if args.plot:
         plot(samples, args.plot)
     return 0
@@ -116,8 +164,7 @@ def plot(samples, path):
     import matplotlib.pyplot as plt
 
     power = spectrum(samples)
-    window = np.hanning(len(samples) + 1)[:-1]
-    full_scale = (window.sum() / 2) ** 2
+    full_scale = (hann(len(samples)).sum() / 2) ** 2
     frequency = np.arange(len(power)) * SAMPLE_RATE / len(samples)
     figure, axes = plt.subplots(figsize=(6, 3.5))
     axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / full_scale + 1e-30), linewidth=0.8)

@@ -1,15 +1,19 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from meas import codes, spectrum, wrdata
 
+CASES = Path(__file__).parent / "cases"
+TONE_DBFS = -3
 
-def second_order_stream(amplitude, count):
+
+def second_order_stream(amplitude, count, phase=0.0, v1=0.0, v2=0.0):
     """Ideal eight-level second-order feed-forward loop of the architecture."""
-    v1 = v2 = 0.0
     out = []
     for n in range(count):
-        u = amplitude * np.sin(2 * np.pi * n / 640)
+        u = amplitude * np.sin(2 * np.pi * n / 640 + phase)
         k = int(np.clip(np.floor((u + 2 * v1 + v2) * 3.5 + 4), 0, 7))
         y = (2 * k - 7) / 7
         v1, v2 = v1 + u - y, v2 + v1
@@ -69,12 +73,86 @@ def test_one_period_reads_a_known_spur_at_any_tone_phase(phase):
     assert spectrum.sndr(tone + spur) == pytest.approx(60.0, abs=0.05)
 
 
-def test_one_period_counts_the_second_harmonic_and_not_the_offset():
+@pytest.mark.parametrize("phase", [0.0, 0.39, 1.57, 2.9])
+def test_one_period_counts_the_second_harmonic_and_not_the_offset(phase):
     n = np.arange(640)
-    tone = 0.7 * np.sin(2 * np.pi * n / 640)
-    second = 0.7e-4 * np.sin(2 * np.pi * 2 * n / 640)
+    tone = 0.7 * np.sin(2 * np.pi * n / 640 + phase)
+    second = 0.7e-4 * np.sin(2 * np.pi * 2 * n / 640 + 0.7)
     outside = 0.07 * np.sin(2 * np.pi * 20 * n / 640)
-    assert spectrum.sndr(tone + second + outside + 0.2) == pytest.approx(80.0, abs=0.05)
+
+    # leave out the sixth of the harmonic that lies in bin 1
+    expected = 80 + 10 * np.log10(6 / 5)
+    assert spectrum.sndr(tone + second + outside + 0.2) == pytest.approx(expected, abs=0.05)
+
+
+def start_cases(count, seed=20261223):
+    rng = np.random.default_rng(seed)
+    return [tuple(float(value) for value in (rng.uniform(0, 2 * np.pi), *rng.uniform(-0.3, 0.3, 2)))
+            for _ in range(count)]
+
+
+NAMED_PHASES = [(phase, 0.0, 0.0) for phase in (0.39, 0.79, 1.57, 1.96)]
+
+
+@pytest.mark.parametrize("phase, v1, v2", NAMED_PHASES + start_cases(20),
+                         ids=lambda value: f"{value:.2f}")
+def test_ideal_one_period_reads_above_80_db_at_any_phase_and_start(phase, v1, v2):
+    stream = second_order_stream(10 ** (TONE_DBFS / 20), 64 + 640, phase, v1, v2)
+    reading = spectrum.sndr(spectrum.record(stream))
+    print(f"phase {phase:.2f} rad, v1 {v1:+.2f}, v2 {v2:+.2f}: {reading:.1f} dB")
+    assert reading > 80
+
+
+@pytest.mark.xfail(strict=True, reason="one period puts the second and third harmonics in neighbouring "
+                   "bins, whose Hann copies overlap in bins 2 and 3, and their cross term makes the SNDR read "
+                   "2.5 to 6 dB high at these phases")
+@pytest.mark.parametrize("phase", [0.39, 0.79, 1.57, 1.96])
+def test_ideal_one_period_reads_known_harmonics(phase):
+    amplitude = 10 ** (TONE_DBFS / 20)
+    stream = second_order_stream(amplitude, 64 + 640, phase)
+    x = 2 * np.pi * np.arange(64 + 640) / 640 + phase
+
+    # add the harmonics of u + a2 u^2 + a3 u^3, each at -70 dBc
+    harmonic = amplitude * 10 ** (-70 / 20)
+    distorted = stream - harmonic * np.cos(2 * x) - harmonic * np.sin(3 * x)
+    expected = 70 - 10 * np.log10(2)
+    reading = spectrum.sndr(spectrum.record(distorted))
+    print(f"phase {phase:.2f} rad: {reading:.2f} dB against {expected:.2f} dB")
+    assert reading == pytest.approx(expected, abs=1.0)
+
+
+@pytest.mark.parametrize("order", [2, 3])
+@pytest.mark.parametrize("phase", [0.39, 1.57])
+def test_ideal_one_period_reads_a_lone_harmonic(phase, order):
+    amplitude = 10 ** (TONE_DBFS / 20)
+    stream = second_order_stream(amplitude, 64 + 640, phase)
+    x = 2 * np.pi * np.arange(64 + 640) / 640 + phase
+    distorted = stream - amplitude * 10 ** (-50 / 20) * np.sin(order * x + 0.5)
+
+    # leave out the second harmonic's sixth in bin 1
+    expected = 50 + (10 * np.log10(6 / 5) if order == 2 else 0)
+    assert spectrum.sndr(spectrum.record(distorted)) == pytest.approx(expected, abs=0.3)
+
+
+def test_block_means_show_a_start_up_tail():
+    n = np.arange(640)
+    tail = 0.01 * np.exp(-n / 20)
+    means = spectrum.block_means(0.7 * np.sin(2 * np.pi * n / 640 + 1.0) + tail)
+    assert len(means) == 8
+    assert means[0] == pytest.approx(tail[:80].mean(), rel=0.2)
+    assert np.all(np.abs(means[1:]) < means[0] / 5)
+
+
+def test_stuck_codes_fail():
+    with pytest.raises(ValueError):
+        spectrum.sndr(np.full(640, 1 / 7))
+
+
+def test_record_with_a_lost_sample_fails():
+    samples = spectrum.record(second_order_stream(10 ** (TONE_DBFS / 20), 64 + 640))
+    samples[100] = np.nan
+    with pytest.raises(ValueError):
+        spectrum.sndr(samples)
 
 
 def test_short_stream_fails():
@@ -111,3 +189,29 @@ def test_flat_p1_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(wrdata.BadTable):
         spectrum.main(["--dir", str(tmp_path)])
+
+
+@pytest.mark.parametrize("table", ["codes_garbled.txt", "codes_without_c1.txt"])
+def test_garbled_table_fails(table):
+    with pytest.raises(wrdata.BadTable):
+        spectrum.main(["--dir", str(CASES), "--table", table])
+
+
+def test_main_prints_the_figure_and_the_block_means(tmp_path, capsys):
+    stream = second_order_stream(10 ** (TONE_DBFS / 20), 64 + 640, 1.57)
+    rows = []
+    for index, level in enumerate(stream):
+        code = int(round((7 * level + 7) / 2))
+        bits = [1.8 * (code >> shift & 1) for shift in (2, 1, 0)]
+        rows += [(2 * index, 0, *bits), (2 * index + 1, 1.8, *bits)]
+    write_table(tmp_path / "typ_logic.txt", rows)
+    assert spectrum.main(["--dir", str(tmp_path)]) == 0
+
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    assert set(figures) == {"samples", "sndr_db"}
+    assert float(figures["samples"]) == 640
+    assert float(figures["sndr_db"]) > 80
+    means = [line for line in lines if line.startswith("residual block means")]
+    assert len(means) == 1
+    assert len(means[0].split(": ")[1].split()) == spectrum.BLOCKS

@@ -160,3 +160,32 @@ rise. That order is set by the handshake itself, because the comparator only
 returns VALID after SARCLK has risen again and passed the SAR delay cell.
 SARCLK is now left untimed, the trial bits B keep their constraint, and the
 worst setup slack is 0.11 ns.
+
+## Measurements
+
+**One-period SNDR of 62.7 dB from an ideal loop.** The reader of the sine
+run read the ideal eight-level loop of `tests/test_spectrum.py` at 62.7 to
+62.8 dB in 7 of 24 start phases and start states, and at 89 to 100 dB in the
+others. The tone and the mean were fitted by plain least squares, which sets
+bins 0 and 1 of the residual's rectangular spectrum to zero. The Hann window
+cancels the shaped noise's leakage from the record's ends only by combining
+neighbouring rectangular bins, so with those two bins forced to zero the
+leakage stayed in Hann bins 1 and 2, about 65 dB below the tone. The tone and
+the mean are now fitted with the Hann window as weights, and the noise is
+read from Hann bins 2 to 5. The same 24 cases read 88 to 99 dB. The 62.5 dB
+of the first sine run came through the old reader, so it holds only once its
+code table has been read again.
+
+With Hann weights alone, a second harmonic at -70 dBc pulled the fitted tone
+and hid 2.4 to 5.2 dB of itself, so the second and third harmonics are fitted
+alongside and left in the residual. A lone second harmonic is now read 0.8 dB
+low, because a sixth of it lies in bin 1, and a lone third harmonic is read
+in full. One limit remains. With one period the second and third harmonics
+fall in neighbouring bins, and their Hann copies overlap, so the reading
+depends on their phases. Each at -70 dBc, they read 69.7 to 72.8 dB against
+67.0 dB at the four phases of the test, which stays in as a listed miss.
+
+The reader also prints the means of the residual over eight blocks of the
+record. A start-up tail shows as a trend in the first blocks, and tells you
+that more settling samples are needed. The ideal loop stays within 6e-3 of
+full scale in every block.
