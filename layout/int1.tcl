@@ -1,0 +1,399 @@
+# WAVSTI integrator 1 layout
+
+# Every cell is a row of kit devices under a channel of metal3 tracks, one
+# track a net. Device pins rise to their track on metal2 and MIM plates drop
+# to it on metal4, so no two nets share a wire layer where they cross.
+
+# generated devices are written to build/layout/gen, the cells one above
+file mkdir build/layout/gen
+cd build/layout/gen
+units internal
+snap internal
+drc off
+cellname rename (UNNAMED) int1_scratch
+
+# micrometres to internal units (5 nm)
+proc u {x} { return [expr {round($x * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+# square contact centred on a point, with both metals around it
+proc via {type x y size pad lower upper} {
+    set h [expr {[u $pad] / 2}]
+    rect $lower [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+    set h [expr {[u $size] / 2}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Generate a kit device once and read back its contacts, in its own
+# coordinates, from the saved cell.
+array set generated {}
+proc generate {gencell params} {
+    global generated
+    set key "$gencell $params"
+    if {[info exists generated($key)]} { return $generated($key) }
+    box 0 0 0 0
+    set inst [magic::gencell_create $gencell sky130 $params]
+    set def [instance list celldef $inst]
+    select cell $inst
+    set bbox [box values]
+    writeall force $def
+    delete
+    select clear
+    set layers {}
+    set layer ""
+    set file [open $def.mag]
+    foreach line [split [read $file] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            set fixed [list $x1 $y1 $x2 $y2]
+        }
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend shapes($layer) [list $x1 $y1 $x2 $y2]
+        }
+    }
+    close $file
+    # bbox of the placed instance, relative to its origin at the fixed box
+    set ox [expr {-[lindex $fixed 0]}]
+    set oy [expr {-[lindex $fixed 1]}]
+    set outline [list [expr {[lindex $bbox 0] - $ox}] [expr {[lindex $bbox 1] - $oy}] \
+        [expr {[lindex $bbox 2] - $ox}] [expr {[lindex $bbox 3] - $oy}]]
+    set record [list def $def fixed $fixed outline $outline]
+    foreach layer {viali xpolycontact via3 mimcapcontact} {
+        if {[info exists shapes($layer)]} { lappend record $layer $shapes($layer) }
+    }
+    set generated($key) $record
+    return $record
+}
+
+# place a generated device with its origin at x y, rotated 0 or 180
+proc place {record name x y {orient 0}} {
+    set fixed [dict get $record fixed]
+    if {$orient == 0} {
+        box [expr {$x + [lindex $fixed 0]}] [expr {$y + [lindex $fixed 1]}] \
+            [expr {$x + [lindex $fixed 0]}] [expr {$y + [lindex $fixed 1]}]
+    } else {
+        box [expr {$x - [lindex $fixed 2]}] [expr {$y - [lindex $fixed 3]}] \
+            [expr {$x - [lindex $fixed 2]}] [expr {$y - [lindex $fixed 3]}]
+    }
+    getcell [dict get $record def] $orient
+    identify $name
+    select clear
+}
+
+proc centre {r} {
+    list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [expr {([lindex $r 1] + [lindex $r 3]) / 2}]
+}
+
+# ---- channel bookkeeping ----
+
+# pins: net -> list of {x kind y}; kinds m2 (via1 at y, metal2 up),
+# m4 (metal4 from y to the track)
+proc reset_channel {} {
+    global pins tracks
+    array unset pins
+    array set pins {}
+    set tracks {}
+}
+
+proc pin {net kind x y {side 1}} {
+    global pins tracks
+    lappend pins($net) [list $x $kind $y $side]
+    if {[lsearch -exact $tracks $net] < 0} { lappend tracks $net }
+}
+
+# Draw the tracks from y0 up at 0.8 um pitch, each over its pins' span, ports
+# carried on to the cell's right edge; return the channel's top.
+proc route {y0 ports right} {
+    global pins tracks trackof
+    set pitch [u 0.8]
+    set half [u 0.2]
+    set index 0
+    foreach net $tracks {
+        set ty [expr {$y0 + $index * $pitch}]
+        set trackof($net) $ty
+        set low 1e12
+        set high -1e12
+        foreach p $pins($net) {
+            lassign $p x kind y side
+            set low [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+            if {$kind eq "m2"} {
+                # pads reach past the cut on one side, away from the neighbour
+                set a [expr {$side < 0 ? [u 0.16] : [u 0.13]}]
+                set b [expr {$side < 0 ? [u 0.13] : [u 0.16]}]
+                rect metal1 [expr {$x - $a}] [expr {$y - [u 0.16]}] [expr {$x + $b}] [expr {$y + [u 0.16]}]
+                rect metal2 [expr {$x - $a}] [expr {$y - [u 0.16]}] [expr {$x + $b}] $ty
+                rect via1 [expr {$x - [u 0.13]}] [expr {$y - [u 0.13]}] [expr {$x + [u 0.13]}] [expr {$y + [u 0.13]}]
+                set a [expr {$side < 0 ? [u 0.185] : [u 0.14]}]
+                set b [expr {$side < 0 ? [u 0.14] : [u 0.185]}]
+                set c [expr {$x + ($side < 0 ? -[u 0.015] : [u 0.015])}]
+                rect metal2 [expr {$c - $a}] [expr {$ty - [u 0.185]}] [expr {$c + $b}] [expr {$ty + [u 0.185]}]
+                rect via2 [expr {$c - [u 0.14]}] [expr {$ty - [u 0.14]}] [expr {$c + [u 0.14]}] [expr {$ty + [u 0.14]}]
+            } else {
+                set t [expr {$ty + ($y > $ty ? -$half : $half)}]
+                rect metal4 [expr {$x - $half}] $y [expr {$x + $half}] $t
+                via via3 $x $ty 0.32 0.4 metal3 metal4
+            }
+        }
+        if {[lsearch -exact $ports $net] >= 0} {
+            set high [expr {max($high, $right)}]
+            box [expr {$high - [u 0.4]}] [expr {$ty - $half}] $high [expr {$ty + $half}]
+            label $net c metal3
+            port make
+        }
+        rect metal3 [expr {$low - [u 0.3]}] [expr {$ty - $half}] [expr {$high + ($high == $right ? 0 : [u 0.3])}] [expr {$ty + $half}]
+        incr index
+    }
+    return [expr {$y0 + $index * $pitch}]
+}
+
+# ---- devices ----
+
+# One finger of a MOSFET, or several in parallel. Pins: drain on the left
+# stripe, source on the right, gate from the top pad jogged over the left
+# side of the ring, body from the ring's right side.
+set cursor 0
+set lasttype ""
+set wellbox {}
+
+# one well over each run of PMOS on one body, so that no gap between them
+# falls under the well spacing
+proc flush_well {} {
+    global lasttype wellbox
+    if {[string index $lasttype 0] eq "p" && $wellbox ne ""} {
+        rect nwell {*}$wellbox
+    }
+    set wellbox {}
+}
+
+proc advance {outline type body gap} {
+    global cursor lasttype wellbox
+    set well $type$body
+    if {$lasttype eq ""} {
+        set space 0
+    } elseif {$lasttype eq $well} {
+        set space [u 0.14]
+    } else {
+        flush_well
+        set space [u 1.5]
+    }
+    set x [expr {$cursor + $space + [u $gap] - [lindex $outline 0]}]
+    set cursor [expr {$x + [lindex $outline 2]}]
+    set lasttype $well
+    set box [list [expr {$x + [lindex $outline 0]}] [lindex $outline 1] $cursor [lindex $outline 3]]
+    if {$wellbox eq ""} {
+        set wellbox $box
+    } else {
+        set wellbox [list [lindex $wellbox 0] [expr {min([lindex $wellbox 1], [lindex $box 1])}] \
+            $cursor [expr {max([lindex $wellbox 3], [lindex $box 3])}]]
+    }
+    return $x
+}
+
+proc mos {name type w l count nets {gap 0}} {
+    lassign $nets d g s b
+    set model [dict get {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt \
+        p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt} $type]
+    set record [generate $model [list w $w l $l nf 1 botc 0 viagr 100 viagl 0 viagt 0 viagb 0]]
+    set outline [dict get $record outline]
+    set contacts [dict get $record viali]
+    set ringx -1e12
+    foreach c $contacts { set ringx [expr {max($ringx, [lindex [centre $c] 0])}] }
+    for {set i 1} {$i <= $count} {incr i} {
+        set x [advance $outline $type $b $gap]
+        set gap 0
+        set instance [expr {$count > 1 ? "${name}_$i" : $name}]
+        place $record $instance $x 0
+        set stripes {}
+        set ring {}
+        set pad {}
+        foreach c $contacts {
+            lassign [centre $c] cx cy
+            if {$cx == $ringx} {
+                lappend ring $c
+            } elseif {$cy * 2 > [u $w]} {
+                set pad $c
+            } else {
+                lappend stripes $c
+            }
+        }
+        set stripes [lsort -integer -index 0 $stripes]
+        set top [lindex [lindex $stripes 0] 3]
+        pin $d m2 [expr {$x + [lindex [centre [lindex $stripes 0]] 0]}] [expr {$top - [u 0.13]}] -1
+        pin $s m2 [expr {$x + [lindex [centre [lindex $stripes 1]] 0]}] [expr {$top - [u 0.13]}] 1
+        set ringtop -1e12
+        foreach c $ring { set ringtop [expr {max($ringtop, [lindex $c 3])}] }
+        pin $b m2 [expr {$x + $ringx}] [expr {$ringtop - [u 0.13]}]
+        lassign [centre $pad] px py
+        set gx [expr {$x + [lindex $outline 0] + [u 0.265]}]
+        rect metal1 [expr {$gx - [u 0.13]}] [expr {$py - [u 0.085]}] [expr {$x + $px}] [expr {$py + [u 0.085]}]
+        pin $g m2 $gx $py -1
+    }
+}
+
+# High-resistance poly in nx snaked segments; both ends at the bottom get a
+# contact to metal1 and a via, as the 0.35 um generator draws none.
+proc res {name variant w l segments nets {gap 0}} {
+    lassign $nets a b body
+    set record [generate sky130_fd_pr__res_high_po_$variant \
+        [list w $w l [expr {$l / $segments}] nx $segments snake 1 viagr 100 viagl 0 viagt 0 viagb 0]]
+    set x [advance [dict get $record outline] n $body $gap]
+    place $record $name $x 0
+    set ends [lsort -integer -index 0 [dict get $record xpolycontact]]
+    foreach c [list [lindex $ends 0] [lindex $ends end]] net [list $a $b] {
+        lassign [centre $c] cx cy
+        set cx [expr {$x + $cx}]
+        set y1 [expr {[lindex $c 1] + [u 0.2]}]
+        rect viali [expr {$cx - [u 0.085]}] $y1 [expr {$cx + [u 0.085]}] [expr {$y1 + [u 0.17]}]
+        rect metal1 [expr {$cx - [u 0.13]}] [expr {$y1 - [u 0.03]}] [expr {$cx + [u 0.13]}] [expr {$y1 + [u 1.0]}]
+        pin $net m2 $cx [expr {$y1 + [u 0.87]}]
+    }
+    set ringx -1e12
+    set ringtop -1e12
+    foreach c [dict get $record viali] {
+        set ringx [expr {max($ringx, [lindex [centre $c] 0])}]
+    }
+    foreach c [dict get $record viali] {
+        if {[lindex [centre $c] 0] == $ringx} { set ringtop [expr {max($ringtop, [lindex $c 3])}] }
+    }
+    pin $body m2 [expr {$x + $ringx}] [expr {$ringtop - [u 0.13]}]
+}
+
+# One MIM unit with its origin at x y; plates drop (or rise, rotated) to the
+# channel on metal4.
+proc mim {name w top bottom x y {orient 0}} {
+    set record [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]]
+    place $record $name $x $y $orient
+    set sign [expr {$orient == 0 ? 1 : -1}]
+    set plate [lindex [dict get $record mimcapcontact] 0]
+    set stub [lindex [dict get $record via3] 0]
+    foreach r [list $plate $stub] net [list $top $bottom] {
+        lassign [centre $r] cx cy
+        if {$net eq ""} continue
+        pin $net m4 [expr {$x + $sign * $cx}] [expr {$y + $sign * ([lindex $r 1] + [u 0.2])}]
+    }
+    return $record
+}
+
+# a dummy unit: both plates joined on metal4, so that LVS drops it
+proc dummy {name w x y} {
+    set record [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]]
+    place $record $name $x $y
+    set plate [lindex [dict get $record mimcapcontact] 0]
+    set stub [lindex [dict get $record via3] 0]
+    lassign [centre $plate] cx cy
+    rect metal4 [expr {$x + $cx}] [expr {$y + $cy - [u 0.5]}] [expr {$x + [lindex $stub 2]}] [expr {$y + $cy + [u 0.5]}]
+    return [list [expr {$x + [lindex $stub 0]}] [expr {$y + [lindex $stub 1]}] [expr {$x + [lindex $stub 2]}] [expr {$y + [lindex $stub 3]}]]
+}
+
+proc begin {cell} {
+    global cursor lasttype
+    load $cell
+    select top cell
+    erase *
+    reset_channel
+    set cursor 0
+    set lasttype ""
+}
+
+proc finish {cell} {
+    select top cell
+    property FIXED_BBOX [box values]
+    cd ..
+    save $cell
+    gds write $cell.gds
+    cd gen
+}
+
+# ---- capacitor and switch array ----
+
+begin wavsti_int1_array
+
+# switches, sampling and transfer
+mos xcstopcmp n 4 0.15 1 {cstopp P1E VCMI VSS}
+mos xcstopcmn n 4 0.15 1 {cstopn P1E VCMI VSS}
+mos xcstopvgp n 8 0.15 1 {cstopp P2 VGP VSS}
+mos xcstopvgn n 8 0.15 1 {cstopn P2 VGN VSS}
+mos xcsvcmp n 4 0.15 1 {CSBOTP GATEP2 VCM VSS}
+mos xcsvcmn n 4 0.15 1 {CSBOTN GATEP2 VCM VSS}
+
+# switches, DAC
+mos xcdtopcmp n 1 0.15 1 {cdtopp P3E VCMI VSS}
+mos xcdtopcmn n 1 0.15 1 {cdtopn P3E VCMI VSS}
+mos xrefnp n 1 0.15 1 {cdbotp P3DN VREFN VSS}
+mos xrefnn n 1 0.15 1 {cdbotn P3DP VREFN VSS}
+mos xcdvcmp n 2 0.15 1 {cdbotp GATEP4 VCM VSS}
+mos xcdvcmn n 2 0.15 1 {cdbotn GATEP4 VCM VSS}
+mos xcdtopvgn n 8 0.15 1 {cdtopp P4 VGN VSS}
+mos xcdtopvgp n 8 0.15 1 {cdtopn P4 VGP VSS}
+
+# reset and inverters
+mos xrstvgp n 2 0.15 1 {VGP RST VCMI VSS}
+mos xrstvgn n 2 0.15 1 {VGN RST VCMI VSS}
+mos xp3dpbn n 0.5 0.15 1 {p3dpb P3DP VSS VSS}
+mos xp3dnbn n 0.5 0.15 1 {p3dnb P3DN VSS VSS}
+mos xrstbn n 0.5 0.15 1 {rstb RST VSS VSS}
+mos xp3dpbp p 1 0.15 1 {p3dpb P3DP VDD VDD}
+mos xp3dnbp p 1 0.15 1 {p3dnb P3DN VDD VDD}
+mos xrstbp p 1 0.15 1 {rstb RST VDD VDD}
+mos xrefpp pl 4 0.35 1 {cdbotp p3dpb VREFP VDD}
+mos xrefpn pl 4 0.35 1 {cdbotn p3dnb VREFP VDD}
+mos xrstout pl 4 0.35 1 {OUTP rstb OUTN VDD}
+flush_well
+
+# Units in two rows of 15, the lower row the upper one turned half a turn
+# with P and N exchanged. CS and CF of one side share their centroid; each
+# 7-unit group sits 1/14 of the row pitch off the array's centre.
+set pitchx [u 12.0]
+set pitchy [u 11.0]
+set channel [expr {[u 6.0]}]
+set height [expr {[llength $tracks] * [u 0.8]}]
+set rowa [expr {$channel + $height + [u 6.0]}]
+set rowb [expr {$channel - [u 6.0]}]
+set groups {fp sp fn sn sp fp sn dp fn fp sp fn sn sp fp}
+set other {fp fn fn fp sp sn sn sp dp dn}
+set plates {fp {VGP OUTP} fn {VGN OUTN} sp {cstopp CSBOTP} sn {cstopn CSBOTN} dp {cdtopp cdbotp} dn {cdtopn cdbotn}}
+set count [dict create]
+for {set c 0} {$c < 15} {incr c} {
+    set x [expr {-[u 12.0] - (15 - $c) * $pitchx}]
+    set upper [lindex $groups $c]
+    set lower [dict get $other [lindex $groups [expr {14 - $c}]]]
+    foreach group [list $upper $lower] y [list $rowa $rowb] orient {0 180} {
+        dict incr count $group
+        mim xc${group}[dict get $count $group] 8.3 {*}[dict get $plates $group] $x $y $orient
+    }
+}
+
+# dummy ring, tied to VSS
+set left [expr {-[u 12.0] - 16 * $pitchx}]
+set right [expr {-[u 12.0]}]
+set top [expr {$rowa + $pitchy}]
+set bottom [expr {$rowb - $pitchy}]
+for {set c -1} {$c <= 15} {incr c} {
+    set x [expr {-[u 12.0] - (15 - $c) * $pitchx}]
+    dummy xdummyt[expr {$c + 1}] 8.3 $x $top
+    dummy xdummyb[expr {$c + 1}] 8.3 $x $bottom
+}
+foreach x [list $left $right] side {l r} {
+    dummy xdummy${side}a 8.3 $x $rowa
+    dummy xdummy${side}b 8.3 $x $rowb
+}
+set record [generate sky130_fd_pr__cap_mim_m3_1 {w 8.3 l 8.3}]
+lassign [centre [lindex [dict get $record mimcapcontact] 0]] cx cy
+foreach y [list $top $bottom] {
+    rect metal4 [expr {$left + $cx}] [expr {$y - [u 0.5]}] [expr {$right + $cx}] [expr {$y + [u 0.5]}]
+}
+foreach x [list $left $right] {
+    rect metal4 [expr {$x + $cx - [u 0.5]}] $bottom [expr {$x + $cx + [u 0.5]}] $top
+}
+pin VSS m4 [expr {$left + $cx}] $rowa
+
+route $channel {VGP VGN OUTP OUTN CSBOTP CSBOTN VREFP VREFN VCM VCMI P1E P2 P3E P3DP P3DN P4 GATEP2 GATEP4 RST VDD VSS} [expr {$cursor + [u 2.0]}]
+finish wavsti_int1_array
+
+quit -noprompt
