@@ -3,13 +3,16 @@
 * Bootstrapped NMOS switch: on while CK is high, gate held about VDD above IN.
 * The main device's gate sits above VDD while on, but its channel is inverted,
 * so the oxide sees the bootstrap voltage only. The gate pull-down is cascoded
-* and its middle node is lifted to VDD while on, so no drain-source pair sees
-* more than VDD.
+* and its middle node is lifted to a threshold below VDD while on, so no
+* drain-source pair sees more than VDD and no source sits at VDD over the
+* grounded bulk.
 .subckt wavsti_swboot IN OUT CK VDD VSS
 
-* make the clock complement
-Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* make the clock complement, slow to fall
+* The bottom plate stays grounded until the capacitor has shared its charge
+* with the gate. Released any earlier, it is pulled 0.2 to 0.5 V below ground.
+Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
 
 * bootstrap capacitor, bottom plate on the driven node
 Xcboot top bot sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 206 fF, about eight times the gate node
@@ -29,7 +32,7 @@ Xinput IN gate bot VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 * pull the gate down while off, cascoded
 Xoffhi gate VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD
 Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short: the gate must fall before the plate is grounded
-Xmidup mid ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lifts the cascode node while on
+Xmidup VDD CK mid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts the cascode node to a threshold below VDD while on
 
 * main switch
 Xmain IN gate OUT VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 180 ohm worst at slow_cold
@@ -40,9 +43,11 @@ Xmain IN gate OUT VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.5
 * switches it drives see about VDD from gate to channel on any node near VCM.
 .subckt wavsti_boost CK G VCM VDD VSS
 
-* make the clock complement
-Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
-Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* make the clock complement, slow to fall
+* The bottom plate stays grounded until the capacitor has shared its charge
+* with the gate. Released any earlier, it is pulled 0.2 to 0.5 V below ground.
+Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
 
 * boost capacitor, ten times the largest gate load
 Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF, ten times the largest gate load
@@ -50,7 +55,7 @@ Cbotpar bot VSS 20f
 
 * charge it to VDD while CK is low
 Xcharge top G VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick
-Xground bot ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider than the pull-down, so the gate falls with the capacitor
+Xground bot ckb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the pull-down, so the gate falls with the capacitor
 
 * lift its bottom plate to VCM while CK is high
 Xlift G sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: full VDD across it
@@ -60,6 +65,9 @@ Xselg sel G bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.
 Xinput VCM G bot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives only the bottom plate
 
 * pull G down while CK is low, cascoded
+* The cascode node must be held while CK is high. Left floating it drifted
+* above VDD in simulation, and the lower device then saw up to 2.7 V.
 Xoffhi G VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD
-Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak: the capacitor brings the gate down first
+Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: the capacitor brings the gate down first
+Xmidup VDD CK mid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts the cascode node to a threshold below VDD while on
 .ends wavsti_boost
