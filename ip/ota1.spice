@@ -19,8 +19,8 @@ Xinn firstn INN source VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=1 ad=11.6 as=11.6 
 * first-stage loads, common mode held by the resistor pair
 Xloadp firstp loadgate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps the first-stage outputs low for the pair at slow_hot
 Xloadn firstn loadgate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches Xloadp
-Xsensep firstp loadgate VSS sky130_fd_pr__res_high_po W=0.35 L=460 $ about 450 kohm: first-stage gain above 30
-Xsensen firstn loadgate VSS sky130_fd_pr__res_high_po W=0.35 L=460 $ matches Xsensep
+Xsensep firstp loadgate VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=460 $ about 450 kohm: first-stage gain above 30
+Xsensen firstn loadgate VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=460 $ matches Xsensep
 
 * second stage, three times the load current
 Xdrivep OUTP firstp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three times the load, 100 uA for 30 V/us into 1.3 pF
@@ -31,12 +31,10 @@ Xtrimp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 
 Xtrimn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches Xtrimp
 
 * Miller compensation with nulling resistor
-Xzerop firstp millerp VSS sky130_fd_pr__res_high_po W=1 L=4 $ about 1.7 kohm, zero in the left half plane
-Xzeron firstn millern VSS sky130_fd_pr__res_high_po W=1 L=4 $ matches Xzerop
+Xzerop firstp millerp VSS sky130_fd_pr__res_high_po_0p69 W=0.69 L=2.76 $ about 1.7 kohm, zero in the left half plane
+Xzeron firstn millern VSS sky130_fd_pr__res_high_po_0p69 W=0.69 L=2.76 $ matches Xzerop
 Xmillerp millerp OUTP sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: crossover 17 MHz in P2 at slow_hot
 Xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ matches Xmillerp
-Cmillerpar_p OUTP VSS 50f
-Cmillerpar_n OUTN VSS 50f
 
 * make the phase complements
 Xp1bp p1b P1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
@@ -51,14 +49,10 @@ Xrstbn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 p
 * sense capacitors from the outputs to the control node
 Xsensecp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, a third of the control node
 Xsensecn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matches Xsensecp
-Csensepar_p OUTP VSS 10f
-Csensepar_n OUTN VSS 10f
 
 * switched capacitors, charged to the nominal drop in P2 and in reset
 Xswitchcp swctrlp swoutp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, a fifth of the error per sample
 Xswitchcn swctrln swoutn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matches Xswitchcp
-Cswitchpar_p swoutp VSS 10f
-Cswitchpar_n swoutn VSS 10f
 Xrefvcmp swoutp refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 kohm worst at slow_cold
 Xrefvcmn swoutn refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xrefvcmp
 Xrefpbp swctrlp refreshb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp

@@ -160,6 +160,7 @@ proc route {y0 ports right} {
 set cursor 0
 set lasttype ""
 set wellbox {}
+set devtop 0
 
 # one well over each run of PMOS on one body, so that no gap between them
 # falls under the well spacing
@@ -172,7 +173,8 @@ proc flush_well {} {
 }
 
 proc advance {outline type body gap} {
-    global cursor lasttype wellbox
+    global cursor lasttype wellbox devtop
+    set devtop [expr {max($devtop, [lindex $outline 3])}]
     set well $type$body
     if {$lasttype eq ""} {
         set space 0
@@ -236,8 +238,8 @@ proc mos {name type w l count nets {gap 0}} {
     }
 }
 
-# High-resistance poly in nx snaked segments; both ends at the bottom get a
-# contact to metal1 and a via, as the 0.35 um generator draws none.
+# High-resistance poly, straight or in snaked segments. The 0.35 um
+# generator draws no contact to metal1 at the ends, so one is added.
 proc res {name variant w l segments nets {gap 0}} {
     lassign $nets a b body
     set record [generate sky130_fd_pr__res_high_po_$variant \
@@ -245,13 +247,26 @@ proc res {name variant w l segments nets {gap 0}} {
     set x [advance [dict get $record outline] n $body $gap]
     place $record $name $x 0
     set ends [lsort -integer -index 0 [dict get $record xpolycontact]]
+    if {$segments == 1} {
+        set ends [lsort -integer -index 1 -decreasing [dict get $record xpolycontact]]
+    }
+    set outline [dict get $record outline]
     foreach c [list [lindex $ends 0] [lindex $ends end]] net [list $a $b] {
         lassign [centre $c] cx cy
         set cx [expr {$x + $cx}]
         set y1 [expr {[lindex $c 1] + [u 0.2]}]
-        rect viali [expr {$cx - [u 0.085]}] $y1 [expr {$cx + [u 0.085]}] [expr {$y1 + [u 0.17]}]
-        rect metal1 [expr {$cx - [u 0.13]}] [expr {$y1 - [u 0.03]}] [expr {$cx + [u 0.13]}] [expr {$y1 + [u 1.0]}]
-        pin $net m2 $cx [expr {$y1 + [u 0.87]}]
+        if {$variant eq "0p35"} {
+            rect viali [expr {$cx - [u 0.085]}] $y1 [expr {$cx + [u 0.085]}] [expr {$y1 + [u 0.17]}]
+        }
+        rect metal1 [expr {$cx - [u 0.145]}] [expr {$y1 - [u 0.06]}] [expr {$cx + [u 0.145]}] [expr {$y1 + [u 1.0]}]
+        if {$segments == 1 && $net eq $b} {
+            # the lower end leaves sideways, clear of the upper end's via
+            set px [expr {$x + [lindex $outline 0] + [u 0.265]}]
+            rect metal1 $px [expr {$y1 + [u 0.7]}] $cx [expr {$y1 + [u 1.0]}]
+            pin $net m2 $px [expr {$y1 + [u 0.85]}] -1
+        } else {
+            pin $net m2 $cx [expr {$y1 + [u 0.87]}]
+        }
     }
     set ringx -1e12
     set ringtop -1e12
@@ -292,13 +307,27 @@ proc dummy {name w x y} {
 }
 
 proc begin {cell} {
-    global cursor lasttype
+    global cursor lasttype devtop
     load $cell
     select top cell
     erase *
     reset_channel
     set cursor 0
     set lasttype ""
+    set devtop 0
+}
+
+# a row of MIM units above the channel, left to right, 3 um apart; each
+# entry is name, side, top plate net, bottom plate net
+proc mimrow {y units} {
+    set x 0
+    foreach {name w top bottom} $units {
+        set record [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $w]]
+        set half [expr {[u $w] / 2 + [u 0.95]}]
+        set x [expr {$x + $half}]
+        mim $name $w $top $bottom $x [expr {$y + [u $w] / 2 + [u 0.2]}]
+        set x [expr {$x + $half + [u 3.0]}]
+    }
 }
 
 proc finish {cell} {
@@ -395,5 +424,93 @@ pin VSS m4 [expr {$left + $cx}] $rowa
 
 route $channel {VGP VGN OUTP OUTN CSBOTP CSBOTN VREFP VREFN VCM VCMI P1E P2 P3E P3DP P3DN P4 GATEP2 GATEP4 RST VDD VSS} [expr {$cursor + [u 2.0]}]
 finish wavsti_int1_array
+
+
+# ---- OTA1 ----
+
+begin wavsti_ota1
+
+# switches of the common-mode feedback
+mos xrstcmfb pl 1 0.35 1 {cmfb rstb pbias VDD}
+mos xrstoutp pl 2 0.35 1 {OUTP rstb VCM VDD}
+mos xctrlp pl 2 0.35 1 {swctrlp p1b cmfb VDD}
+mos xrefpbp pl 2 0.35 1 {swctrlp refreshb pbias VDD}
+mos xrefvcmp pl 2 0.35 1 {swoutp refreshb VCM VDD}
+mos xoutpp pl 4 0.35 1 {swoutp p1b OUTP VDD}
+
+# Second-stage sources, tail and input pair, interleaved about the pair's
+# centre so that each matched pair shares its centroid.
+foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
+    incr unit($name)
+    mos ${name}_$unit($name) pl 8 1 1 [list $net cmfb VDD VDD]
+}
+foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
+    incr unit($name)
+    mos ${name}_$unit($name) pl 10 1 1 [list $net pbias VDD VDD]
+}
+foreach i {1 2 3 4} { mos xtail_$i pl 12 1 1 {source pbias VDD VDD} }
+foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
+    incr unit($name)
+    mos ${name}_$unit($name) pl 10 1 1 [list $drain $gate source VDD]
+}
+mos xmirp pl 8 1 1 {pbias pbias VDD VDD}
+foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
+    incr unit($name)
+    mos ${name}_$unit($name) pl 10 1 1 [list $drain $gate source VDD]
+}
+foreach i {5 6 7 8} { mos xtail_$i pl 12 1 1 {source pbias VDD VDD} }
+foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
+    incr unit($name)
+    mos ${name}_$unit($name) pl 10 1 1 [list $net pbias VDD VDD]
+}
+foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
+    incr unit($name)
+    mos ${name}_$unit($name) pl 8 1 1 [list $net cmfb VDD VDD]
+}
+mos xrefp pl 2 2 1 {refn PB VDD VDD}
+mos xoutnp pl 4 0.35 1 {swoutn p1b OUTN VDD}
+mos xrefvcmn pl 2 0.35 1 {swoutn refreshb VCM VDD}
+mos xrefpbn pl 2 0.35 1 {swctrln refreshb pbias VDD}
+mos xctrln pl 2 0.35 1 {swctrln p1b cmfb VDD}
+mos xrstoutn pl 2 0.35 1 {OUTN rstb VCM VDD}
+
+# phase logic
+mos xp1bp p 1 0.15 1 {p1b P1 VDD VDD}
+mos xrefreshp1 p 1 0.15 1 {refreshmid P2 VDD VDD}
+mos xrefreshp2 p 1 0.15 1 {refreshb RST refreshmid VDD}
+mos xrstbp p 1 0.15 1 {rstb RST VDD VDD}
+mos xp1bn n 0.5 0.15 1 {p1b P1 VSS VSS}
+mos xrefreshn1 n 0.5 0.15 1 {refreshb P2 VSS VSS}
+mos xrefreshn2 n 0.5 0.15 1 {refreshb RST VSS VSS}
+mos xrstbn n 0.5 0.15 1 {rstb RST VSS VSS}
+mos xoutpn n 1 0.15 1 {swoutp P1 OUTP VSS}
+mos xoutnn n 1 0.15 1 {swoutn P1 OUTN VSS}
+
+# local bias mirror
+mos xrefn n 2 1 1 {refn refn VSS VSS}
+mos xmirn n 2 1 1 {pbias refn VSS VSS}
+
+# first-stage loads and second-stage drivers, interleaved
+foreach {name drain gate} {xdrivep OUTP firstp xdriven OUTN firstn xdriven OUTN firstn xdrivep OUTP firstp
+        xdrivep OUTP firstp xdriven OUTN firstn xloadp firstp loadgate xloadn firstn loadgate
+        xloadn firstn loadgate xloadp firstp loadgate xdriven OUTN firstn xdrivep OUTP firstp
+        xdrivep OUTP firstp xdriven OUTN firstn xdriven OUTN firstn xdrivep OUTP firstp} {
+    incr unit($name)
+    mos ${name}_$unit($name) nl 10 1 1 [list $drain $gate VSS VSS]
+}
+flush_well
+
+# common-mode sense and Miller zero resistors
+res xsensep 0p35 0.35 460 20 {firstp loadgate VSS}
+res xsensen 0p35 0.35 460 20 {firstn loadgate VSS}
+res xzerop 0p69 0.69 2.76 1 {firstp millerp VSS} 1.0
+res xzeron 0p69 0.69 2.76 1 {firstn millern VSS} 1.0
+
+set channel [expr {$devtop + [u 1.5]}]
+set top [expr {$channel + ([llength $tracks] + 6) * [u 0.8] + [u 2.0]}]
+mimrow $top {xmillerp 22 millerp OUTP xsensecp 10 cmfb OUTP xswitchcp 10 swctrlp swoutp
+    xswitchcn 10 swctrln swoutn xsensecn 10 cmfb OUTN xmillern 22 millern OUTN}
+route $channel {INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}]
+finish wavsti_ota1
 
 quit -noprompt
