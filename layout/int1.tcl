@@ -70,6 +70,9 @@ proc generate {gencell params} {
     return $record
 }
 
+set portinfo {}
+set leaves {}
+
 # place a generated device with its origin at x y, rotated 0 or 180
 proc place {record name x y {orient 0}} {
     set fixed [dict get $record fixed]
@@ -109,7 +112,7 @@ proc pin {net kind x y {side 1}} {
 # Draw the tracks from y0 up at 0.8 um pitch, each over its pins' span, ports
 # carried on to the cell's right edge; return the channel's top.
 proc route {y0 ports right} {
-    global pins tracks trackof
+    global pins tracks trackof portinfo
     set pitch [u 0.8]
     set half [u 0.2]
     set index 0
@@ -142,6 +145,7 @@ proc route {y0 ports right} {
         }
         if {[lsearch -exact $ports $net] >= 0} {
             set high [expr {max($high, $right)}]
+            dict set portinfo $net [list $high $ty]
             box [expr {$high - [u 0.4]}] [expr {$ty - $half}] $high [expr {$ty + $half}]
             label $net c metal3
             port make
@@ -176,13 +180,10 @@ proc advance {outline type body gap} {
     global cursor lasttype wellbox devtop
     set devtop [expr {max($devtop, [lindex $outline 3])}]
     set well $type$body
-    if {$lasttype eq ""} {
-        set space 0
-    } elseif {$lasttype eq $well} {
-        set space [u 0.14]
-    } else {
+    set space [u 0.14]
+    if {$lasttype ne $well} {
         flush_well
-        set space [u 1.5]
+        set space [expr {$lasttype eq "" ? 0 : [u 1.5]}]
     }
     set x [expr {$cursor + $space + [u $gap] - [lindex $outline 0]}]
     set cursor [expr {$x + [lindex $outline 2]}]
@@ -307,13 +308,14 @@ proc dummy {name w x y} {
 }
 
 proc begin {cell} {
-    global cursor lasttype devtop
+    global cursor lasttype devtop wellbox
     load $cell
     select top cell
     erase *
     reset_channel
     set cursor 0
     set lasttype ""
+    set wellbox {}
     set devtop 0
 }
 
@@ -331,11 +333,13 @@ proc mimrow {y units} {
 }
 
 proc finish {cell} {
+    global portinfo leaves
     select top cell
+    dict set leaves $cell [list [box values] $portinfo]
+    set portinfo {}
     property FIXED_BBOX [box values]
     cd ..
     save $cell
-    gds write $cell.gds
     cd gen
 }
 
@@ -513,4 +517,112 @@ mimrow $top {xmillerp 22 millerp OUTP xsensecp 10 cmfb OUTP xswitchcp 10 swctrlp
 route $channel {INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}]
 finish wavsti_ota1
 
+
+# ---- bootstrapped switch and gate booster ----
+
+begin wavsti_swboot
+mos xckbp p 1 0.15 1 {ckb CK VDD VDD}
+mos xselhi p 0.5 0.15 1 {sel CK VDD VDD}
+mos xcharge p 1 0.15 1 {top gate VDD top}
+mos xlift pl 2 0.35 1 {gate sel top top}
+mos xckbn n 0.42 1 1 {ckb CK VSS VSS}
+mos xground n 2 0.15 1 {bot ckb VSS VSS}
+mos xselck n 0.5 0.15 1 {sel CK bot VSS}
+mos xselg n 0.5 0.15 1 {sel gate bot VSS}
+mos xinput n 0.42 0.15 1 {IN gate bot VSS}
+mos xoffhi n 1 0.15 1 {gate VDD mid VSS}
+mos xofflo n 0.42 0.15 1 {mid ckb VSS VSS}
+mos xmidup n 0.42 0.15 1 {VDD CK mid VSS}
+mos xmain n 6 0.15 1 {IN gate OUT VSS}
+set channel [expr {$devtop + [u 1.5]}]
+mimrow [expr {$channel + [llength $tracks] * [u 0.8] + [u 2.0]}] {xcboot 10 top bot}
+route $channel {IN OUT CK VDD VSS} [expr {$cursor + [u 2.0]}]
+finish wavsti_swboot
+
+begin wavsti_boost
+mos xckbp p 1 0.15 1 {ckb CK VDD VDD}
+mos xselhi p 0.5 0.15 1 {sel CK VDD VDD}
+mos xcharge p 1 0.15 1 {top G VDD top}
+mos xlift pl 4 0.35 1 {G sel top top}
+mos xckbn n 0.42 1 1 {ckb CK VSS VSS}
+mos xground n 2 0.15 1 {bot ckb VSS VSS}
+mos xselck n 0.5 0.15 1 {sel CK bot VSS}
+mos xselg n 0.5 0.15 1 {sel G bot VSS}
+mos xinput n 1 0.15 1 {VCM G bot VSS}
+mos xoffhi n 1 0.15 1 {G VDD mid VSS}
+mos xofflo n 0.42 0.15 1 {mid ckb VSS VSS}
+mos xmidup n 0.42 0.15 1 {VDD CK mid VSS}
+set channel [expr {$devtop + [u 1.5]}]
+mimrow [expr {$channel + [llength $tracks] * [u 0.8] + [u 2.0]}] {xcboost 14 top bot}
+route $channel {CK G VCM VDD VSS} [expr {$cursor + [u 2.0]}]
+finish wavsti_boost
+
+
+# ---- integrator 1 ----
+
+# The leaves are stacked with their ports at their right edges; each net of
+# the integrator is a metal4 spine to the right of them all, reached from the
+# ports on metal3.
+begin wavsti_int1
+set placements {
+    xarray wavsti_int1_array {VGP vgp VGN vgn OUTP OUTP OUTN OUTN CSBOTP csbotp CSBOTN csbotn
+        VREFP VREFP VREFN VREFN VCM VCM VCMI VCMI P1E P1E P2 P2 P3E P3E P3DP P3DP P3DN P3DN
+        P4 P4 GATEP2 gatep2 GATEP4 gatep4 RST RST VDD VDD VSS VSS}
+    xota wavsti_ota1 {INP vgn INN vgp OUTP OUTP OUTN OUTN VCM VCM PB PB P1 P1 P2 P2 RST RST VDD VDD VSS VSS}
+    xsamplep wavsti_swboot {IN INP OUT csbotp CK P1 VDD VDD VSS VSS}
+    xsamplen wavsti_swboot {IN INN OUT csbotn CK P1 VDD VDD VSS VSS}
+    xboostp2 wavsti_boost {CK P2 G gatep2 VCM VCM VDD VDD VSS VSS}
+    xboostp4 wavsti_boost {CK P4 G gatep4 VCM VCM VDD VDD VSS VSS}
+}
+set ports {INP INN OUTP OUTN VREFP VREFN VCM VCMI PB P1 P1E P2 P3E P3DP P3DN P4 RST VDD VSS}
+
+# place the leaves
+set y 0
+set edge 0
+set taps {}
+foreach {name cell nets} $placements {
+    lassign [dict get $leaves $cell] bbox info
+    lassign $bbox x1 y1 x2 y2
+    box 0 $y 0 $y
+    getcell $cell
+    identify $name
+    select clear
+    set dx [expr {-$x1}]
+    set dy [expr {$y - $y1}]
+    foreach {port net} $nets {
+        lassign [dict get $info $port] px py
+        lappend taps [list $net [expr {$px + $dx}] [expr {$py + $dy}]]
+    }
+    set edge [expr {max($edge, $x2 + $dx)}]
+    set y [expr {$y + $y2 - $y1 + [u 4.0]}]
+}
+
+# spines, one a net
+set nets [lsort -unique [lmap tap $taps { lindex $tap 0 }]]
+set x [expr {$edge + [u 3.0]}]
+set half [u 0.2]
+foreach net $nets {
+    set low 1e12
+    set high -1e12
+    foreach tap $taps {
+        lassign $tap name px py
+        if {$name ne $net} continue
+        rect metal3 [expr {$px - [u 0.4]}] [expr {$py - $half}] [expr {$x + $half}] [expr {$py + $half}]
+        via via3 $x $py 0.32 0.4 metal3 metal4
+        set low [expr {min($low, $py)}]
+        set high [expr {max($high, $py)}]
+    }
+    rect metal4 [expr {$x - $half}] [expr {$low - [u 0.6]}] [expr {$x + $half}] [expr {$high + [u 0.6]}]
+    box [expr {$x - $half}] [expr {$high - $half}] [expr {$x + $half}] [expr {$high + $half}]
+    label $net c metal4
+    if {[lsearch -exact $ports $net] >= 0} { port make }
+    set x [expr {$x + [u 1.0]}]
+}
+finish wavsti_int1
+
+# One GDS holds every cell, because a second GDS written in one session
+# loses the resistors' implant.
+cd ..
+load wavsti_int1
+gds write wavsti_int1.gds
 quit -noprompt
