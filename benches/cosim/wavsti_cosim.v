@@ -22,13 +22,17 @@ module wavsti_cosim (
     // outputs: P1 P2_N P3 P4 D SARCLK B2 B1 B0 RST_N CODE2 CODE1 CODE0
     wire p1 = outputs[12];
 
-    // Report progress every 32 conversions of a long run
+    // Report progress every 32 conversions of a long run. The model sees no
+    // simulator time, so the time is counted in clock periods of 97.66 ns.
     integer conversions = 0;
+    integer ticks = 0;
+
+    always @(posedge inputs[4]) ticks = ticks + 1;
 
     always @(posedge p1) begin
         conversions = conversions + 1;
         if (conversions % 32 == 0)
-            $display("progress: %0d conversions, %.1f us simulated", conversions, $realtime / 1000.0);
+            $display("progress: %0d conversions, %0d us simulated", conversions, ticks * 25 / 256);
     end
 
     wavsti_ctrl control (
