@@ -1,6 +1,7 @@
 WAVSTI integrator 1 loop gain in P2 and P1
 .include ../ip/bias.spice
 .include ../ip/ota1.spice
+.include ../ip/int1.spice
 
 * The loop is broken at both amplifier outputs by a Tian probe, driven in
 * antiphase: one run injects a series voltage, one a shunt current, and the
@@ -32,7 +33,6 @@ Xbias pb pb2 nbcmp vddbias 0 wavsti_bias
 Vp1 p1 0 {on1}
 Vp2 p2 0 {on2}
 Vrst rst 0 0
-Vboost2 boost2 0 {phase == 2 ? boost : 0}
 Vboot1 boot1 0 {phase == 1 ? boot : 0}
 Vboot2 boot2 0 {phase == 2 ? boot : 0}
 
@@ -54,66 +54,23 @@ Edm holdvgp sweptvg value={max(-1, min(1, servo*(v(outpb) - v(outnb))))}
 Vdiff sweptvg holdvg dc 0
 Rdcp vgp holdvgp 1e9
 Rdcn vgn holdvg 1e9
-Cwirevgp vgp 0 20f
-Cwirevgn vgn 0 20f
 
-* feedback capacitors, 7 units a side, bottom plates on the outputs
-Xcfp1 vgp outpb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfp2 vgp outpb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfp3 vgp outpb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfp4 vgp outpb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfp5 vgp outpb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfp6 vgp outpb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfp7 vgp outpb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfn1 vgn outnb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfn2 vgn outnb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfn3 vgn outnb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfn4 vgn outnb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfn5 vgn outnb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfn6 vgn outnb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcfn7 vgn outnb sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Cfpar_p outpb 0 50f
-Cfpar_n outnb 0 50f
-Cwireoutp outpb 0 30f
-Cwireoutn outnb 0 30f
+* Capacitor array in the phase: CS on the virtual grounds in P2 and on VCMI
+* in P1, CD in P4 during P2 and open in P1, CF's bottom plates on the outputs
+Vrefp vrefp 0 1.3
+Vrefn vrefn 0 0.3
+Vp1e p1e 0 {on1}
+Vp3e p3e 0 0
+Vp3dp p3dp 0 0
+Vp3dn p3dn 0 0
+Vp4 p4 0 {on2}
+Vgatep2 gatep2 0 {phase == 2 ? boost : 0}
+Vgatep4 gatep4 0 {phase == 2 ? boost : 0}
+Xarray vgp vgn outpb outnb csbotp csbotn vrefp vrefn vcm vcmi p1e p2 p3e p3dp p3dn p4 gatep2 gatep4 rst vdd 0 wavsti_int1_array
 
-* sampling capacitors: on the virtual grounds in P2, on VCMI in P1
-Xcsp1 cstopp csbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsp2 cstopp csbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsp3 cstopp csbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsp4 cstopp csbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsp5 cstopp csbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsp6 cstopp csbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsp7 cstopp csbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsn1 cstopn csbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsn2 cstopn csbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsn3 cstopn csbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsn4 cstopn csbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsn5 cstopn csbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsn6 cstopn csbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcsn7 cstopn csbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Ccspar_p csbotp 0 50f
-Ccspar_n csbotn 0 50f
-Xcstopvgp cstopp p2 vgp 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcstopvgn cstopn p2 vgn 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcstopcmp cstopp p1 vcmi 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcstopcmn cstopn p1 vcmi 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcsvcmp csbotp boost2 vcm 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcsvcmn csbotn boost2 vcm 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the bootstrapped input switches' main devices, on VCM in P1
 Xcsinp csbotp boot1 vcm 0 sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xcsinn csbotn boot1 vcm 0 sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* DAC capacitors in P4 during P2, open in P1; the P side feeds vgn
-Xcdp1 cdtopp cdbotp sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Xcdn1 cdtopn cdbotn sky130_fd_pr__cap_mim_m3_1 W=8.3 L=8.3
-Ccdpar_p cdbotp 0 7f
-Ccdpar_n cdbotn 0 7f
-Xcdtopvgn cdtopp p2 vgn 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcdtopvgp cdtopn p2 vgp 0 sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xcdtopcmp cdtopp 0 vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcdtopcmn cdtopn 0 vcmi 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcdvcmp cdbotp boost2 vcm 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcdvcmn cdbotn boost2 vcm 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * next stages: CS2 of integrator 2 (in both phases, to be safe), the SAR's 4C in P2
 Xcs2swp outpb vdd cs2p 0 sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -142,43 +99,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* print the amplifier's operating point in P2
+* Write the operating point in P2 of every MOSFET for the margins, which
+* meas.loopgain reads by gate length rather than by instance name, because
+* extraction renumbers the devices.
 op
-echo "operating point: device, id (uA), |vds| (V), vdsat (V), margin (V)"
-set worst = 10
-foreach device xtail xinp xinn xfixedp xfixedn xtrimp xtrimn xrefp xmirp
-  let id = abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
-  let vds = abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vds])
-  let vdsat = abs(@m.xota.{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-  let extra = vds - vdsat
-  echo "op $device $&id $&vds $&vdsat $&extra"
-  if extra < $worst
-    set worst = $&extra
-  end
-end
-foreach device xrefn xmirn
-  let id = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[id])*1e6
-  let vds = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vds])
-  let vdsat = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8[vdsat])
-  let extra = vds - vdsat
-  echo "op $device $&id $&vds $&vdsat $&extra"
-  if extra < $worst
-    set worst = $&extra
-  end
-end
-foreach device xloadp xloadn xdrivep xdriven
-  let id = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
-  let vds = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vds])
-  let vdsat = abs(@m.xota.{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-  let extra = vds - vdsat
-  echo "op $device $&id $&vds $&vdsat $&extra"
-  if extra < $worst
-    set worst = $&extra
-  end
-end
+show m : id vds vdsat l > op_devices.txt
 let current = -i(vdd)*1e6
 echo "current_ua = $&current"
-echo "op_margin_v = $worst"
 
 * sweep the differential input at DC: least gain with the outputs within +/-0.55 V a side
 alterparam servo = 0

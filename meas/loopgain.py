@@ -1,7 +1,10 @@
-"""Crossover and phase margin of a loop from its return ratio.
+"""Crossover and phase margin of a loop from its return ratio, and the
+amplifier's saturation margins.
 
 The bench writes loop_p1.txt and loop_p2.txt in $SIGNOFF_DIR: frequency and
-the complex return ratio T, large and positive at low frequency.
+the complex return ratio T, large and positive at low frequency. It may also
+write op_devices.txt, ngspice's `show m : id vds vdsat l` of the operating
+point, from which the margins of the amplifier's devices are read.
 """
 
 import math
@@ -14,6 +17,12 @@ import numpy as np
 from meas import wrdata
 
 CONFIGURATIONS = ("p1", "p2")
+PARAMETERS = ("id", "vds", "vdsat", "l")
+
+# Devices under the amplifier, and the gate length below which a device is a
+# switch or a logic gate, which runs in triode or off.
+AMPLIFIER = "m.xota."
+SHORTEST_ANALOG = 0.5e-6
 
 
 def margin(frequency, ratio):
@@ -53,8 +62,54 @@ def read_loop(path):
     return table[names[0]], table[names[1]]
 
 
+def read_devices(path):
+    """Devices of a `show` table, each a dict of name and the parameters."""
+    path = Path(path)
+    if not path.is_file():
+        raise wrdata.BadTable(f"{path}: no such table")
+    devices, block = [], []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            block = [{"name": name} for name in words[1:]]
+            devices.extend(block)
+        elif words[0] in PARAMETERS and block:
+            if len(words) != len(block) + 1:
+                raise wrdata.BadTable(f"{path}: {words[0]} has {len(words) - 1} values for {len(block)} devices")
+            for device, word in zip(block, words[1:]):
+                try:
+                    device[words[0]] = float(word)
+                except ValueError:
+                    raise wrdata.BadTable(f"{path}: {words[0]} of {device['name']} is {word}") from None
+    for device in devices:
+        missing = [name for name in PARAMETERS if name not in device]
+        if missing:
+            raise wrdata.BadTable(f"{path}: {device['name']} lacks {', '.join(missing)}")
+    return devices
+
+
+def saturation_margins(devices, prefix=AMPLIFIER, shortest=SHORTEST_ANALOG):
+    """|Vds| beyond |Vdsat| of every analog device under the prefix, in volts."""
+    margins = [(device["name"], abs(device["vds"]) - abs(device["vdsat"]), device)
+               for device in devices if device["name"].startswith(prefix) and device["l"] >= shortest]
+    if not margins:
+        raise wrdata.BadTable(f"no device under {prefix} with a gate of {shortest * 1e6:g} um or more")
+    return margins
+
+
 def main(folder):
     results = {}
+    devices = Path(folder) / "op_devices.txt"
+    if devices.exists():
+        print(f"reading {devices}", flush=True)
+        margins = saturation_margins(read_devices(devices))
+        for name, extra, device in margins:
+            print(f"op {name} {abs(device['id']) * 1e6:.3f} uA, vds {abs(device['vds']):.3f} V, "
+                  f"vdsat {abs(device['vdsat']):.3f} V, margin {extra:.3f} V", flush=True)
+        print(f"{len(margins)} devices under the amplifier", flush=True)
+        wrdata.figure("op_margin_v", min(extra for _, extra, _ in margins))
     for configuration in CONFIGURATIONS:
         path = Path(folder) / f"loop_{configuration}.txt"
         print(f"reading {path}", flush=True)

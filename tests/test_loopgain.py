@@ -89,3 +89,54 @@ def test_garbled_table_fails():
     print("a table with a real vector in place of T")
     with pytest.raises(wrdata.BadTable):
         loopgain.read_loop(Path(__file__).parent / "cases" / "loop_real.txt")
+
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_margins_take_the_amplifier_analog_devices():
+    print("margins of the tail, pair and driver; the switch and the load outside are left out")
+    margins = loopgain.saturation_margins(loopgain.read_devices(CASES / "op_devices.txt"))
+    names = sorted(name for name, _, _ in margins)
+    assert names == ["m.xota.xdrivep.msky1", "m.xota.xinp.msky130_", "m.xota.xtail.msky130"]
+    assert min(extra for _, extra, _ in margins) == pytest.approx(0.22)
+
+
+def test_worst_margin_in_either_order(tmp_path):
+    print("the least margin wins wherever its device stands in the table")
+    lines = (CASES / "op_devices.txt").read_text().splitlines()
+    first, second = "\n".join(lines[:7]) + "\n", "\n".join(lines[8:]) + "\n"
+    for order, text in (("as written", first + "\n" + second), ("reversed", second + "\n" + first)):
+        path = tmp_path / "op_devices.txt"
+        path.write_text(text)
+        margins = loopgain.saturation_margins(loopgain.read_devices(path))
+        worst = min(margins, key=lambda margin: margin[1])
+        print(order, worst[0])
+        assert worst[0] == "m.xota.xtail.msky130"
+
+
+def test_a_missing_parameter_fails(tmp_path):
+    print("a table without vdsat must fail")
+    path = tmp_path / "op_devices.txt"
+    path.write_text("\n".join(line for line in (CASES / "op_devices.txt").read_text().splitlines()
+                              if "vdsat" not in line) + "\n")
+    with pytest.raises(wrdata.BadTable):
+        loopgain.read_devices(path)
+
+
+def test_a_garbled_value_fails(tmp_path):
+    print("a value that is no number must fail")
+    path = tmp_path / "op_devices.txt"
+    path.write_text((CASES / "op_devices.txt").read_text().replace("-0.612000", "-0.61x"))
+    with pytest.raises(wrdata.BadTable):
+        loopgain.read_devices(path)
+
+
+def test_no_amplifier_device_fails(tmp_path):
+    print("a table with no device under the amplifier must fail")
+    path = tmp_path / "op_devices.txt"
+    path.write_text((CASES / "op_devices.txt").read_text().replace("m.xota.", "m.xother."))
+    with pytest.raises(wrdata.BadTable):
+        loopgain.saturation_margins(loopgain.read_devices(path))
+    with pytest.raises(wrdata.BadTable):
+        loopgain.read_devices(tmp_path / "absent.txt")
