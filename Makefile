@@ -7,8 +7,9 @@ RTL      := rtl/wavsti_ctrl.sv
 WRAPPER  := benches/cosim/wavsti_cosim.v
 RUNS     := build/signoff/wavsti.sim
 CORNERS  := slow_hot slow_cold fast_cold
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim test typ sine logic flow corners mismatch accuracy lint clean
+.PHONY: all cosim layout test typ sine logic flow corners mismatch accuracy lint clean
 
 all: cosim
 
@@ -31,8 +32,17 @@ flow:
 lint:
 	verilator --lint-only -Wall $(RTL)
 
+# Integrator 1 drawn from the kit's generators into build/layout. Its switch
+# cells are compared with ip/switches.spice less the estimated plate loads,
+# which the blocks that are not drawn keep.
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/int1.tcl > build/layout.log 2>&1; \
+	test -f build/layout/wavsti_int1.gds || { tail -20 build/layout.log; exit 1; }
+	grep -v '^Cbotpar ' ip/switches.spice > build/layout/switches.spice
+
 # Measurement tests, then the whole sign-off
-test: cosim
+test: cosim layout
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 

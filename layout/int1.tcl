@@ -520,43 +520,51 @@ finish wavsti_ota1
 
 # ---- bootstrapped switch and gate booster ----
 
-begin wavsti_swboot
-mos xckbp p 1 0.15 1 {ckb CK VDD VDD}
-mos xselhi p 0.5 0.15 1 {sel CK VDD VDD}
-mos xcharge p 1 0.15 1 {top gate VDD top}
-mos xlift pl 2 0.35 1 {gate sel top top}
-mos xckbn n 0.42 1 1 {ckb CK VSS VSS}
-mos xground n 2 0.15 1 {bot ckb VSS VSS}
-mos xselck n 0.5 0.15 1 {sel CK bot VSS}
-mos xselg n 0.5 0.15 1 {sel gate bot VSS}
-mos xinput n 0.42 0.15 1 {IN gate bot VSS}
-mos xoffhi n 1 0.15 1 {gate VDD mid VSS}
-mos xofflo n 0.42 0.15 1 {mid ckb VSS VSS}
-mos xmidup n 0.42 0.15 1 {VDD CK mid VSS}
-mos xmain n 6 0.15 1 {IN gate OUT VSS}
-set channel [expr {$devtop + [u 1.5]}]
-mimrow [expr {$channel + [llength $tracks] * [u 0.8] + [u 2.0]}] {xcboot 10 top bot}
-route $channel {IN OUT CK VDD VSS} [expr {$cursor + [u 2.0]}]
-finish wavsti_swboot
+# These two cells follow ip/switches.spice device by device, PMOS first,
+# grouped by body, then NMOS; their MIM unit sits above the channel.
+proc switchcell {cell} {
+    set file [open ../../../ip/switches.spice]
+    set text [read $file]
+    close $file
+    set start [string first "\n.subckt $cell " $text]
+    set body [string range $text $start [string first "\n.ends" $text $start]]
+    set ports [lrange [lindex [split $body \n] 1] 2 end]
+    set devices {}
+    set units {}
+    foreach line [split $body \n] {
+        regsub {\s+\$.*} $line {} line
+        if {![regexp -nocase {^x(\S+)\s+(.*)$} $line -> name rest]} continue
+        set words [regexp -all -inline {\S+} $rest]
+        set size [dict create]
+        foreach word $words {
+            if {[regexp {^(\w+)=(\S+)$} $word -> key value]} { dict set size [string tolower $key] $value }
+        }
+        set nets [lmap word $words { if {[string match *=* $word]} continue; set word }]
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        if {$model eq "sky130_fd_pr__cap_mim_m3_1"} {
+            lappend units x$name [dict get $size w] {*}$nets
+            continue
+        }
+        set type [dict get {sky130_fd_pr__nfet_01v8 n sky130_fd_pr__nfet_01v8_lvt nl
+            sky130_fd_pr__pfet_01v8 p sky130_fd_pr__pfet_01v8_lvt pl} $model]
+        set order [expr {[string index $type 0] eq "p" ? 0 : 1}]
+        lappend devices [list "$order [lindex $nets 3] $type" x$name $type [dict get $size w] [dict get $size l] $nets]
+    }
+    begin $cell
+    foreach device [lsort -index 0 $devices] {
+        lassign $device key name type w l nets
+        mos $name $type $w $l 1 $nets
+    }
+    flush_well
+    set channel [expr {$::devtop + [u 1.5]}]
+    mimrow [expr {$channel + ([llength $::tracks] + 2) * [u 0.8] + [u 2.0]}] $units
+    route $channel $ports [expr {$::cursor + [u 2.0]}]
+    finish $cell
+}
 
-begin wavsti_boost
-mos xckbp p 1 0.15 1 {ckb CK VDD VDD}
-mos xselhi p 0.5 0.15 1 {sel CK VDD VDD}
-mos xcharge p 1 0.15 1 {top G VDD top}
-mos xlift pl 4 0.35 1 {G sel top top}
-mos xckbn n 0.42 1 1 {ckb CK VSS VSS}
-mos xground n 2 0.15 1 {bot ckb VSS VSS}
-mos xselck n 0.5 0.15 1 {sel CK bot VSS}
-mos xselg n 0.5 0.15 1 {sel G bot VSS}
-mos xinput n 1 0.15 1 {VCM G bot VSS}
-mos xoffhi n 1 0.15 1 {G VDD mid VSS}
-mos xofflo n 0.42 0.15 1 {mid ckb VSS VSS}
-mos xmidup n 0.42 0.15 1 {VDD CK mid VSS}
-set channel [expr {$devtop + [u 1.5]}]
-mimrow [expr {$channel + [llength $tracks] * [u 0.8] + [u 2.0]}] {xcboost 14 top bot}
-route $channel {CK G VCM VDD VSS} [expr {$cursor + [u 2.0]}]
-finish wavsti_boost
-
+switchcell wavsti_swboot
+switchcell wavsti_boost
 
 # ---- integrator 1 ----
 
