@@ -9,16 +9,19 @@ RUNS     := build/signoff/wavsti.sim
 CORNERS  := slow_hot slow_cold fast_cold
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout test typ sine logic flow corners mismatch accuracy lint clean
+.PHONY: all cosim layout netlists test typ sine logic flow corners mismatch accuracy lint clean
 
 all: cosim
 
 # Control logic as a shared library for d_cosim
 cosim: $(COSIM)
 
+# Without --x-initial-edge the model's flops keep their start value of 0
+# until the first clock edge applies the reset, and P2 glitches low for
+# 0.6 ns at the start of every deck.
 $(COSIM): $(RTL) $(WRAPPER)
 	rm -rf build/cosim && mkdir -p build/cosim
-	cd build/cosim && ngspice -b -q vlnggen -- --timescale 1ns/1ps $(abspath $(RTL)) $(abspath $(WRAPPER)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	cd build/cosim && ngspice -b -q vlnggen -- --timescale 1ns/1ps --x-initial-edge $(abspath $(RTL)) $(abspath $(WRAPPER)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
 
 # Control logic against its model, with late and missing decisions
@@ -41,8 +44,12 @@ layout:
 	test -f build/layout/wavsti_int1.gds || { tail -20 build/layout.log; exit 1; }
 	grep -v '^Cbotpar ' ip/switches.spice > build/layout/switches.spice
 
+# Extracted netlists of the drawn cells, which signoff/wavsti.toml simulates
+netlists: layout
+	signoff extract signoff/wavsti_int1.toml wavsti_ota1 wavsti_int1_array wavsti_int1
+
 # Measurement tests, then the whole sign-off
-test: cosim layout
+test: cosim netlists
 	python3 -m pytest -q tests
 	signoff run $(CONFIG)
 
