@@ -109,11 +109,15 @@ proc pin {net kind x y {side 1}} {
     if {[lsearch -exact $tracks $net] < 0} { lappend tracks $net }
 }
 
-# Draw the tracks from y0 up at 0.8 um pitch, each over its pins' span, ports
-# carried on to the cell's right edge; return the channel's top.
-proc route {y0 ports right} {
+# Draw the tracks from y0 up at 1 um pitch, each over its pins' span, ports
+# carried on to the cell's right edge; return the channel's top. Nets in
+# order take the lowest tracks, so that a quiet net can lie between two
+# that must not couple.
+proc route {y0 ports right {order {}}} {
     global pins tracks trackof portinfo
-    set pitch [u 0.8]
+    set tracks [concat [lmap net $order { if {$net ni $tracks} continue; set net }] \
+        [lmap net $tracks { if {$net in $order} continue; set net }]]
+    set pitch [u 1.0]
     set half [u 0.2]
     set index 0
     foreach net $tracks {
@@ -385,7 +389,7 @@ flush_well
 set pitchx [u 12.0]
 set pitchy [u 11.0]
 set channel [expr {[u 6.0]}]
-set height [expr {[llength $tracks] * [u 0.8]}]
+set height [expr {[llength $tracks] * [u 1.0]}]
 set rowa [expr {$channel + $height + [u 6.0]}]
 set rowb [expr {$channel - [u 6.0]}]
 set groups {fp sp fn sn sp fp sn dp fn fp sp fn sn sp fp}
@@ -426,7 +430,9 @@ foreach x [list $left $right] {
 }
 pin VSS m4 [expr {$left + $cx}] $rowa
 
-route $channel {VGP VGN OUTP OUTN CSBOTP CSBOTN VREFP VREFN VCM VCMI P1E P2 P3E P3DP P3DN P4 GATEP2 GATEP4 RST VDD VSS} [expr {$cursor + [u 2.0]}]
+# the virtual grounds and outputs each between two quiet nets
+route $channel {VGP VGN OUTP OUTN CSBOTP CSBOTN VREFP VREFN VCM VCMI P1E P2 P3E P3DP P3DN P4 GATEP2 GATEP4 RST VDD VSS} \
+    [expr {$cursor + [u 2.0]}] {VSS VGP VCMI VGN VDD OUTP VCM OUTN}
 finish wavsti_int1_array
 
 
@@ -443,7 +449,8 @@ mos xrefvcmp pl 2 0.35 1 {swoutp refreshb VCM VDD}
 mos xoutpp pl 4 0.35 1 {swoutp p1b OUTP VDD}
 
 # Second-stage sources, tail and input pair, interleaved about the pair's
-# centre so that each matched pair shares its centroid.
+# centre so that each matched pair shares its centroid. The pair's drains
+# take the stripe away from the gate's stub.
 foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
     incr unit($name)
     mos ${name}_$unit($name) pl 8 1 1 [list $net cmfb VDD VDD]
@@ -455,12 +462,12 @@ foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp 
 foreach i {1 2 3 4} { mos xtail_$i pl 12 1 1 {source pbias VDD VDD} }
 foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 10 1 1 [list $drain $gate source VDD]
+    mos ${name}_$unit($name) pl 10 1 1 [list source $gate $drain VDD]
 }
 mos xmirp pl 8 1 1 {pbias pbias VDD VDD}
 foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 10 1 1 [list $drain $gate source VDD]
+    mos ${name}_$unit($name) pl 10 1 1 [list source $gate $drain VDD]
 }
 foreach i {5 6 7 8} { mos xtail_$i pl 12 1 1 {source pbias VDD VDD} }
 foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
@@ -511,10 +518,11 @@ res xzerop 0p69 0.69 2.76 1 {firstp millerp VSS} 1.0
 res xzeron 0p69 0.69 2.76 1 {firstn millern VSS} 1.0
 
 set channel [expr {$devtop + [u 1.5]}]
-set top [expr {$channel + ([llength $tracks] + 6) * [u 0.8] + [u 2.0]}]
+set top [expr {$channel + [llength $tracks] * [u 1.0] + [u 2.0]}]
 mimrow $top {xmillerp 22 millerp OUTP xsensecp 10 cmfb OUTP xswitchcp 10 swctrlp swoutp
     xswitchcn 10 swctrln swoutn xsensecn 10 cmfb OUTN xmillern 22 millern OUTN}
-route $channel {INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}]
+# the inputs each between two quiet nets
+route $channel {INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] {VSS INP VDD INN PB}
 finish wavsti_ota1
 
 
@@ -558,7 +566,7 @@ proc switchcell {cell} {
     }
     flush_well
     set channel [expr {$::devtop + [u 1.5]}]
-    mimrow [expr {$channel + ([llength $::tracks] + 2) * [u 0.8] + [u 2.0]}] $units
+    mimrow [expr {$channel + [llength $::tracks] * [u 1.0] + [u 2.0]}] $units
     route $channel $ports [expr {$::cursor + [u 2.0]}]
     finish $cell
 }
