@@ -592,24 +592,28 @@ set placements {
 }
 set ports {INP INN OUTP OUTN VREFP VREFN VCM VCMI PB P1 P1E P2 P3E P3DP P3DN P4 RST VDD VSS}
 
-# place the leaves
-set y 0
+# place the leaves, right edges aligned, so that their ports reach the
+# spines on short wires
 set edge 0
+foreach {name cell nets} $placements {
+    lassign [lindex [dict get $leaves $cell] 0] x1 y1 x2 y2
+    set edge [expr {max($edge, $x2 - $x1)}]
+}
+set y 0
 set taps {}
 foreach {name cell nets} $placements {
     lassign [dict get $leaves $cell] bbox info
     lassign $bbox x1 y1 x2 y2
-    box 0 $y 0 $y
+    set dx [expr {$edge - $x2}]
+    set dy [expr {$y - $y1}]
+    box [expr {$x1 + $dx}] $y [expr {$x1 + $dx}] $y
     getcell $cell
     identify $name
     select clear
-    set dx [expr {-$x1}]
-    set dy [expr {$y - $y1}]
     foreach {port net} $nets {
         lassign [dict get $info $port] px py
         lappend taps [list $net [expr {$px + $dx}] [expr {$py + $dy}]]
     }
-    set edge [expr {max($edge, $x2 + $dx)}]
     set y [expr {$y + $y2 - $y1 + [u 4.0]}]
 }
 
