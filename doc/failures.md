@@ -189,3 +189,31 @@ The reader also prints the means of the residual over eight blocks of the
 record. A start-up tail shows as a trend in the first blocks, and tells you
 that more settling samples are needed. The ideal loop stays within 6e-3 of
 full scale in every block.
+
+## Layout
+
+**Resistors read as generic poly in the top cell.** LVS of the drawn
+integrator found four `res_generic_po` where OTA1 alone matched. The top
+cell's GDS had no RPM implant (86/20): Magic leaves it out of a cell that a
+second `gds write` in the same session writes again. `make layout` now writes
+one GDS that holds every cell, and each cell is checked from it.
+
+**Snaked zero resistor 8 to 36 % long.** Drawn in two segments, the 2.76 um
+zero resistor extracted at 2.45 to 3.75 um, and the length did not follow the
+drawn segments in any simple way. It is drawn straight, and its lower end
+leaves sideways on metal1, clear of the upper end's via.
+
+**31 fF from OTA1's input to its first stage.** The first extraction put
+31 fF between INN and firstn, which the first stage's gain of about 30 turns
+into almost 1 pF on the virtual ground. The pair's drain stubs ran beside its
+gate stubs, and the two tracks were neighbours. The drains now take the
+stripe away from the gate, and each input track lies between VDD and VSS or
+PB; the coupling is 3 fF.
+
+**pm1 unread on the extracted block in P1.** The return ratio in P1 read
+1.07e4 at 1 kHz, 46 degrees ahead, above the amplifier's DC gain. The drawn
+block is not exactly symmetric, so the antiphase probe moved the virtual
+grounds' common mode, and the common-mode servo (gain 1000 through 1 Gohm)
+was still in the loop at 1 kHz. The servos now act through 100 Gohm, and the
+DC gain is taken against the voltage between the virtual grounds rather than
+the swept source.
