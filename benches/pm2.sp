@@ -52,10 +52,6 @@ vkb1 xnet.xboost2.top kb1 {vdd}
 lkb1 kb1 xnet.xboost2.bot 1t
 vkb2 xota.xboost1.top kb2 {vdd}
 lkb2 kb2 xota.xboost1.bot 1t
-vkb3 xota.xboost2.top kb3 {vdd}
-lkb3 kb3 xota.xboost2.bot 1t
-vkb4 xota.xboostr.top kb4 {vdd}
-lkb4 kb4 xota.xboostr.bot 1t
 
 * load the outputs with the SAR's 2C a side, tracking in P2 only
 * The tracking switch is the kit device with its gate at the bootstrap level.

@@ -47,47 +47,47 @@ xcsn csin cson sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ as xcsp
 cbcsp csop VSS 2.5f
 cbcsn cson VSS 2.5f
 
-* boost the switch gates
-* Every switch here sits on a node between 0.6 and 1.1 V, where a plain
-* NMOS has no overdrive left at slow_cold and 1.6 V.
+* refresh the VCM side through boosted switches, 6 kohm at worst
+* VCM is the one node here that a gate boosted to VDD + VCM leaves within VDD.
 xboost1 P1 g1 VCM VDD VSS wavsti_boost
-xboost2 P2 g2 VCM VDD VSS wavsti_boost
-xboostr rp2 gr VCM VDD VSS wavsti_boost
+xs1a csop g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: moves 50 fF in 0.3 ns
+xs1b cson g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xs1a
 
-* clock the reset booster with P2
-* RST is high from power-up, so a booster fed with RST alone would never have
-* charged its capacitor. Its switches now act in every P2 of the reset.
-xnandp1 nr RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one inverter
-xnandp2 nr P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnandn1 nr RST ns VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnandn2 ns P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xinvp rp2 nr VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the booster input
-xinvn rp2 nr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-
-* refresh switches, minimum size: 6 kohm at worst moves 50 fF in 0.3 ns
-xs1a csop g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1b cson g1 VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1c csip g1 PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs1d csin g1 PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2c csip g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xs2d csin g2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* sense switches on the outputs, transmission gates
-* A boosted gate would sit 2.1 V above an output near 0.5 V at 2.0 V, so these
-* switches take P2 and its complement and never see more than VDD.
-xp2bp p2b P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
+* switch every other node through transmission gates
+* The outputs swing from 0.5 to 1.1 V, and PB and the CMFB node sit near 0.6 V
+* at slow_cold. A boosted gate would put up to 1.8 V across these switches at
+* 1.6 V and 2.1 V at 2.0 V, so they take the phases and their complements.
+xp1bp p1b P1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives two gates
+xp1bn p1b P1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xp2bp p2b P2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives four gates
 xp2bn p2b P2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PB onto the refresh capacitors in P1
+xs1cp csip p1b PB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1cn csip P1 PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs1dp csin p1b PB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs1dn csin P1 PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* refresh capacitors across the sense capacitors in P2
+xs2cp csip p2b cmfb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2cn csip P2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xs2dp csin p2b cmfb VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xs2dn csin P2 cmfb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs2ap csop p2b OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ carries the upper half of the swing
 xs2an csop P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ carries the lower half
 xs2bp cson p2b OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xs2ap
 xs2bn cson P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xs2an
 
 * reset: outputs to VCM, CMFB node to PB, first stage shorted
-* Without the first-stage short the offset drives tens of uA of differential
-* current through the output switches, and V2 leaves reset 0.1 V off zero.
-xsra OUTP gr VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the few uA of load mismatch
-xsrb OUTN gr VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xsra
+* RST is high from power-up and P2 pulses low while it stays high, so these
+* switches take RST alone, through lvt PMOS that need no booster. Without the
+* first-stage short the offset drives tens of uA of differential current
+* through the output switches, and V2 leaves reset 0.1 V off zero.
+xrstbp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 17 um of switch gates
+xrstbn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xsra OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks the few uA of load mismatch
+xsrb OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsra
 xsrd xp RST xn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10 kohm against 115 kohm at xp
-xsrc cmfb gr PB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ drives gate charge only
+xsrc cmfb rstb PB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives gate charge only
 
 .ends wavsti_ota2

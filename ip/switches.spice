@@ -3,16 +3,20 @@
 * Bootstrapped NMOS switch: on while CK is high, gate held about VDD above IN.
 * The main device's gate sits above VDD while on, but its channel is inverted,
 * so the oxide sees the bootstrap voltage only. The gate pull-down is cascoded
-* and its middle node is lifted to a threshold below VDD while on, so no
-* drain-source pair sees more than VDD and no source sits at VDD over the
-* grounded bulk.
+* and its middle node is lifted to VDD while on, so no drain-source pair sees
+* more than VDD. A cascode node a threshold below VDD would leave the cascode
+* 2.0 V from drain to source with IN at 1.35 V and a 1.6 V supply.
 .subckt wavsti_swboot IN OUT CK VDD VSS
 
-* make the clock complement, slow to fall
+* make the clock complement
+Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: rises after the plate ground
+Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* make a slow-falling copy for the bottom-plate ground
 * The bottom plate stays grounded until the capacitor has shared its charge
 * with the gate. Released any earlier, it is pulled 0.2 to 0.5 V below ground.
-Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
+Xgroundp ckground CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises ahead of ckb, so the plate is grounded first at turn-off
+Xgroundn ckground CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
 
 * bootstrap capacitor, bottom plate on the driven node
 Xcboot top bot sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 206 fF, about eight times the gate node
@@ -20,10 +24,10 @@ Cbotpar bot VSS 10f
 
 * charge it to VDD while off
 Xcharge top gate VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick
-Xground bot ckb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the pull-down, so the gate falls with the capacitor
+Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the pull-down, so the gate falls with the capacitor
 
 * place it between IN and the gate while on
-Xlift gate sel top top sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt: full VDD across it
+Xlift gate sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: full VDD across it. Wide, so the gate follows the capacitor down at turn-off
 Xselhi sel CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 Xselck sel CK bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 Xselg sel gate bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
@@ -32,7 +36,8 @@ Xinput IN gate bot VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 * pull the gate down while off, cascoded
 Xoffhi gate VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD
 Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short: the gate must fall before the plate is grounded
-Xmidup VDD CK mid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts the cascode node to a threshold below VDD while on
+Xmidup mid ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lifts the cascode node to VDD while on
+Xmidcap VSS mid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitor: the clock edges kicked the bare node 0.1 V above VDD
 
 * main switch
 Xmain IN gate OUT VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 180 ohm worst at slow_cold
@@ -43,11 +48,15 @@ Xmain IN gate OUT VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.5
 * switches it drives see about VDD from gate to channel on any node near VCM.
 .subckt wavsti_boost CK G VCM VDD VSS
 
-* make the clock complement, slow to fall
+* make the clock complement
+Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: rises after the plate ground
+Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* make a slow-falling copy for the bottom-plate ground
 * The bottom plate stays grounded until the capacitor has shared its charge
 * with the gate. Released any earlier, it is pulled 0.2 to 0.5 V below ground.
-Xckbp ckb CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
+Xgroundp ckground CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises ahead of ckb, so the plate is grounded first at turn-off
+Xgroundn ckground CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
 
 * boost capacitor, ten times the largest gate load
 Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF, ten times the largest gate load
@@ -55,7 +64,7 @@ Cbotpar bot VSS 20f
 
 * charge it to VDD while CK is low
 Xcharge top G VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick
-Xground bot ckb VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the pull-down, so the gate falls with the capacitor
+Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the pull-down, so the gate falls with the capacitor
 
 * lift its bottom plate to VCM while CK is high
 Xlift G sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: full VDD across it
