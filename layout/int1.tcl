@@ -103,6 +103,12 @@ proc reset_channel {} {
     set tracks {}
 }
 
+# height of the channel, empty tracks included
+proc height {{order {}}} {
+    global tracks
+    return [expr {([llength $tracks] + [llength [lsearch -all $order -]]) * [u 1.0]}]
+}
+
 proc pin {net kind x y {side 1}} {
     global pins tracks
     lappend pins($net) [list $x $kind $y $side]
@@ -111,17 +117,18 @@ proc pin {net kind x y {side 1}} {
 
 # Draw the tracks from y0 up at 1 um pitch, each over its pins' span, ports
 # carried on to the cell's right edge; return the channel's top. Nets in
-# order take the lowest tracks, so that a quiet net can lie between two
-# that must not couple.
+# order take the lowest tracks, and each - there leaves one track empty.
 proc route {y0 ports right {order {}}} {
     global pins tracks trackof portinfo
-    set tracks [concat [lmap net $order { if {$net ni $tracks} continue; set net }] \
+    set tracks [concat [lmap net $order { if {$net ni $tracks && $net ne "-"} continue; set net }] \
         [lmap net $tracks { if {$net in $order} continue; set net }]]
     set pitch [u 1.0]
     set half [u 0.2]
     set index 0
     foreach net $tracks {
         set ty [expr {$y0 + $index * $pitch}]
+        incr index
+        if {$net eq "-"} continue
         set trackof($net) $ty
         set low 1e12
         set high -1e12
@@ -155,7 +162,6 @@ proc route {y0 ports right {order {}}} {
             port make
         }
         rect metal3 [expr {$low - [u 0.3]}] [expr {$ty - $half}] [expr {$high + ($high == $right ? 0 : [u 0.3])}] [expr {$ty + $half}]
-        incr index
     }
     return [expr {$y0 + $index * $pitch}]
 }
@@ -385,11 +391,12 @@ flush_well
 
 # Units in two rows of 15, the lower row the upper one turned half a turn
 # with P and N exchanged. CS and CF of one side share their centroid; each
-# 7-unit group sits 1/14 of the row pitch off the array's centre.
+# 7-unit group sits 1/14 of the rows' spacing off the array's centre.
 set pitchx [u 12.0]
 set pitchy [u 11.0]
 set channel [expr {[u 6.0]}]
-set height [expr {[llength $tracks] * [u 1.0]}]
+set order {OUTP - VGP - VGN - OUTN - VSS}
+set height [height $order]
 set rowa [expr {$channel + $height + [u 6.0]}]
 set rowb [expr {$channel - [u 6.0]}]
 set groups {fp sp fn sn sp fp sn dp fn fp sp fn sn sp fp}
@@ -430,9 +437,11 @@ foreach x [list $left $right] {
 }
 pin VSS m4 [expr {$left + $cx}] $rowa
 
-# the virtual grounds and outputs each between two quiet nets
+# Each virtual ground lies beside the other and beside the output that its
+# CF faces, with empty tracks between, so that both sides couple alike and
+# only to each other.
 route $channel {VGP VGN OUTP OUTN CSBOTP CSBOTN VREFP VREFN VCM VCMI P1E P2 P3E P3DP P3DN P4 GATEP2 GATEP4 RST VDD VSS} \
-    [expr {$cursor + [u 2.0]}] {VSS VGP VCMI VGN VDD OUTP VCM OUTN}
+    [expr {$cursor + [u 2.0]}] $order
 finish wavsti_int1_array
 
 
@@ -518,11 +527,12 @@ res xzerop 0p69 0.69 2.76 1 {firstp millerp VSS} 1.0
 res xzeron 0p69 0.69 2.76 1 {firstn millern VSS} 1.0
 
 set channel [expr {$devtop + [u 1.5]}]
-set top [expr {$channel + [llength $tracks] * [u 1.0] + [u 2.0]}]
+set order {OUTN - INP - INN - OUTP - VSS}
+set top [expr {$channel + [height $order] + [u 2.0]}]
 mimrow $top {xmillerp 22 millerp OUTP xsensecp 10 cmfb OUTP xswitchcp 10 swctrlp swoutp
     xswitchcn 10 swctrln swoutn xsensecn 10 cmfb OUTN xmillern 22 millern OUTN}
-# the inputs each between two quiet nets
-route $channel {INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] {VSS INP VDD INN PB}
+# the inputs and outputs as the array's virtual grounds and outputs
+route $channel {INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
 finish wavsti_ota1
 
 
@@ -566,7 +576,7 @@ proc switchcell {cell} {
     }
     flush_well
     set channel [expr {$::devtop + [u 1.5]}]
-    mimrow [expr {$channel + [llength $::tracks] * [u 1.0] + [u 2.0]}] $units
+    mimrow [expr {$channel + [height] + [u 2.0]}] $units
     route $channel $ports [expr {$::cursor + [u 2.0]}]
     finish $cell
 }
@@ -617,11 +627,16 @@ foreach {name cell nets} $placements {
     set y [expr {$y + $y2 - $y1 + [u 4.0]}]
 }
 
-# spines, one a net
+# spines, one a net, the loop's four first and apart from the rest
 set nets [lsort -unique [lmap tap $taps { lindex $tap 0 }]]
+set nets [concat {OUTN vgn vgp OUTP -} [lmap net $nets { if {$net in {OUTN vgn vgp OUTP}} continue; set net }]]
 set x [expr {$edge + [u 3.0]}]
 set half [u 0.2]
 foreach net $nets {
+    if {$net eq "-"} {
+        set x [expr {$x + [u 2.0]}]
+        continue
+    }
     set low 1e12
     set high -1e12
     foreach tap $taps {
