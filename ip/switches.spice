@@ -58,8 +58,10 @@ Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 Xgroundp ckground CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises ahead of ckb, so the plate is grounded first at turn-off
 Xgroundn ckground CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
 
-* boost capacitor, ten times the largest gate load
-Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF, ten times the largest gate load
+* boost capacitor
+* Its charge is shared with about 60 fF on G at a full gate load, which left
+* 613 ohm in the boosted switch at ss, 125 C and 1.6 V with 400 fF.
+Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 525 fF, keeps 0.9 of VDD across it after sharing
 Cbotpar bot VSS 20f
 
 * charge it to VDD while CK is low
