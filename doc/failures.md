@@ -217,3 +217,74 @@ grounds' common mode, and the common-mode servo (gain 1000 through 1 Gohm)
 was still in the loop at 1 kHz. The servos now act through 100 Gohm, and the
 DC gain is taken against the voltage between the virtual grounds rather than
 the swept source.
+
+## Switch cells and OTA2 under device stress and the power-up sequence
+
+All figures in this section are from the schematic, with `signoff sim` on the
+stress, int2_step and ron benches.
+
+**Boosted gates above the supply on nodes away from VCM.** OTA2's sense
+switches on the outputs and its switches on PB and the CMFB node had gates
+boosted to VDD + VCM, which lies VDD + 0.28 V above an output at 0.52 V. PB
+and the CMFB node sit near 0.6 V at slow_cold, and their boosted switches saw
+1.8 V from gate to channel at a 1.6 V supply. A boosted gate is only safe on VCM itself. Every
+OTA2 switch off VCM is now a transmission gate on the phase and its
+complement, and the worst of them sees 1.68 V at ss, -40 C and 2.0 V.
+
+**Booster cascode node drifting above VDD.** The cascode node of the gate
+booster's pull-down floated while the booster was on. In the first stress run
+it drifted to 2.7 V at fast_cold, which put 2.7 V across the lower pull-down
+device. The node is now held a threshold below VDD by an NMOS follower on CK.
+The bootstrapped switch keeps its PMOS that lifts the node to VDD, because a
+node a threshold below VDD leaves its cascode 2.0 V from drain to source with
+IN at 1.35 V and a 1.6 V supply. The clock edges kicked that node 0.1 V above VDD,
+and it now carries a 1 um by 1 um gate capacitor.
+
+**Booster pull-down cascode overstressed at turn-off.** Both of the booster's
+pull-down devices were W = 1 um, so the gate was pulled down before the
+capacitor had brought it to about VDD. The bottom plate is now grounded by a
+2 um device and the lower pull-down is 0.42 um wide. The cascode now sees at
+most 1.62 V at slow_cold and 1.67 V at ss, -40 C and 2.0 V.
+
+**Bottom plate pulled below ground at turn-on.** As a switch cell turned on,
+the capacitor shared its charge with the gate before the bottom plate was
+driven, and the floating plate was pulled 0.5 V below ground with a 40 fF gate
+load (0.2 V in the bootstrapped switch). The device that selects the lift
+then saw 2.5 V. The plate ground now takes a copy of the clock complement that
+falls slowly (0.42 by 1 um pull-down), so the plate stays grounded while the
+charge is shared. The fast complement still drives the cascode pull-down, so
+that the cascode node is released at once.
+
+**Spurious peaks from trapezoidal integration.** The first stress runs showed
+gate nodes ringing by 0.1 to 0.25 V from one time point to the next after each
+hard edge. The stress bench now integrates with Gear at reltol 1e-4, and the
+peaks are gone.
+
+**OTA2's reset opened with every P2 pulse.** In the new power-up sequence P2
+falls in ticks 0 and 1 of each reset sample while RST stays high. OTA2's reset
+switches took a booster clocked by RST and P2, so they opened in every pulse.
+At slow_cold the output common mode fell to 0.51 V and the CMFB node rose by
+up to 70 mV in each pulse. The reset switches are now lvt PMOS on RST's complement
+(8 um on the outputs, 1 um on the CMFB node), which need no booster. Through
+the pulses the output common mode now stays between 0.763 and 0.773 V and the
+CMFB node between 0.605 and 0.609 V, and V2 stays at zero.
+
+**Boosted switch at 613 ohm at ss, 125 C and 1.6 V.** The booster's 400 fF
+capacitor shared its charge with about 60 fF on the gate at a full gate load
+and kept only 1.40 V across it. It is now 525 fF, and the switch reads
+558 ohm (407 ohm at slow_cold).
+
+**Still open: kicks on the slow clock copy and the bootstrap cascode node.**
+The slow-falling clock copy is held by a weak device, and the falling clock
+kicks it up to 77 mV below ground through the inverter's own capacitance.
+stress_supply reads 51 mV at typ, 66 mV at slow_hot and 77 mV at slow_cold
+against 50 mV (the worse of 1.6 and 2.0 V at each corner). At slow_hot and
+2.0 V the worst device is instead a boosted bottom-plate switch of integrator
+2 at the start of P2, while its plate still holds V1.
+The bootstrapped switch's cascode node sits at VDD, so stress_vbs reads
+2.02 V against 1.95 V at a 2.0 V supply. Three changes were tried on the kick:
+a gate capacitor on the slow copy (the booster's cascode then saw 1.77 V at
+slow_cold, because its lower pull-down turned on first), a shorter pull-down
+in the slow copy (0.42 by 0.5 um: the plate dipped again and the select device
+saw 1.81 V), and a narrower pull-up in it (0.75 um: the booster's cascode saw
+1.70 V).
