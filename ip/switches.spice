@@ -24,7 +24,7 @@ Cbotpar bot VSS 10f
 
 * charge it to VDD while off
 Xcharge top gate VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick
-Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the pull-down, so the gate falls with the capacitor
+Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the gate falls with the capacitor first
 
 * place it between IN and the gate while on
 Xlift gate sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: full VDD across it. Wide, so the gate follows the capacitor down at turn-off
@@ -35,7 +35,7 @@ Xinput IN gate bot VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 
 * pull the gate down while off, cascoded
 Xoffhi gate VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD
-Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short: the gate must fall before the plate is grounded
+Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ acts after the plate ground, since ckb rises later
 Xmidup mid ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lifts the cascode node to VDD while on
 Xmidcap VSS mid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitor: the clock edges kicked the bare node 0.1 V above VDD
 
@@ -66,7 +66,7 @@ Cbotpar bot VSS 20f
 
 * charge it to VDD while CK is low
 Xcharge top G VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick
-Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ wider than the pull-down, so the gate falls with the capacitor
+Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the gate falls with the capacitor first
 
 * lift its bottom plate to VCM while CK is high
 Xlift G sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: full VDD across it
@@ -79,6 +79,6 @@ Xinput VCM G bot VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 * The cascode node must be held while CK is high. Left floating it drifted
 * above VDD in simulation, and the lower device then saw up to 2.7 V.
 Xoffhi G VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD
-Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak: the capacitor brings the gate down first
+Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ acts after the plate ground, since ckb rises later
 Xmidup VDD CK mid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lifts the cascode node to a threshold below VDD while on
 .ends wavsti_boost
