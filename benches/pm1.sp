@@ -13,11 +13,11 @@ WAVSTI integrator 1 loop gain in P2 and P1
 * The switches are the integrator's own kit devices held in the state of the
 * phase. Boosted gates sit at the booster's level, 0.925 (VDD + VCM), and the
 * bootstrapped load switches at VCM + 0.9 VDD, because neither bootstrap holds
-* in a DC operating point. Ideal servos through 100 Gohm hold the virtual
+* in a DC operating point. Ideal servos through 1 Gohm hold the virtual
 * grounds at VCMI and the common-mode control node where the outputs sit at
 * VCM, the operating point that the switching sets in the modulator; both
-* paths vanish above a few Hz. Through 1 Gohm, the drawn block's small
-* asymmetry let the common-mode servo into P1's return ratio at 1 kHz.
+* paths vanish above a few kHz as long as the block is symmetric, since the
+* antiphase probe then leaves the common-mode servo unexcited.
 .param phase=2 acv=1 aci=0 servo=1
 .param on1={phase == 1 ? vdd : 0} on2={phase == 2 ? vdd : 0}
 .param boost={0.925*(vdd + 0.8)} boot={0.8 + 0.9*vdd}
@@ -40,7 +40,7 @@ Vboot2 boot2 0 {phase == 2 ? boot : 0}
 * amplifier, its common-mode control held at DC by the servo
 Xota vgn vgp outpa outna vcm pb p1 p2 rst vdd 0 wavsti_ota1
 Eservo hold 0 value={max(-5, min(5, 1.0 + 1000*((v(outpa) + v(outna))/2 - 0.8)))}
-Rhold hold xota.cmfb 1e11
+Rhold hold xota.cmfb 1e9
 
 * Tian probe at each output
 Vprobep outpb outpa dc 0 ac {acv}
@@ -53,8 +53,8 @@ Iproben 0 outna dc 0 ac {-aci}
 Evg holdvg 0 value={max(-5, min(5, 0.5 - 1000*((v(vgp) + v(vgn))/2 - 0.5)))}
 Edm holdvgp sweptvg value={max(-1, min(1, servo*(v(outpb) - v(outnb))))}
 Vdiff sweptvg holdvg dc 0
-Rdcp vgp holdvgp 1e11
-Rdcn vgn holdvg 1e11
+Rdcp vgp holdvgp 1e9
+Rdcn vgn holdvg 1e9
 
 * Capacitor array in the phase: CS on the virtual grounds in P2 and on VCMI
 * in P1, CD in P4 during P2 and open in P1, CF's bottom plates on the outputs

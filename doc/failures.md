@@ -212,11 +212,13 @@ PB; the coupling is 3 fF.
 
 **pm1 unread on the extracted block in P1.** The return ratio in P1 read
 1.07e4 at 1 kHz, 46 degrees ahead, above the amplifier's DC gain. The drawn
-block is not exactly symmetric, so the antiphase probe moved the virtual
-grounds' common mode, and the common-mode servo (gain 1000 through 1 Gohm)
-was still in the loop at 1 kHz. The servos now act through 100 Gohm, and the
-DC gain is taken against the voltage between the virtual grounds rather than
-the swept source.
+block was not symmetric (the virtual grounds had different neighbours in the
+channels), so the antiphase probe moved their common mode, and the
+common-mode servo (gain 1000 through 1 Gohm) was still in the loop at 1 kHz.
+Servos through 100 Gohm lost the operating point to junction leakage at
+125 C, and through 1 TH inductors the operating point did not converge. The
+channels now give both halves the same neighbours (see above), and pm1 reads
+on the extracted block at 1 Gohm.
 
 ## Switch cells and OTA2 under device stress and the power-up sequence
 
@@ -240,11 +242,16 @@ node a threshold below VDD leaves its cascode 2.0 V from drain to source with
 IN at 1.35 V and a 1.6 V supply. The clock edges kicked that node 0.1 V above VDD,
 and it now carries a 1 um by 1 um gate capacitor.
 
-**Booster pull-down cascode overstressed at turn-off.** Both of the booster's
-pull-down devices were W = 1 um, so the gate was pulled down before the
-capacitor had brought it to about VDD. The bottom plate is now grounded by a
-2 um device and the lower pull-down is 0.42 um wide. The cascode now sees at
-most 1.62 V at slow_cold and 1.67 V at ss, -40 C and 2.0 V.
+**Booster pull-down cascode overstressed at turn-off.** The bottom-plate
+ground and the lower gate pull-down shared one clock complement and were both
+1 um wide, so the gate was pulled down before the capacitor had brought it to
+about VDD. The bottom plate is now grounded by a 2 um device from a clock copy
+of its own, and the complement that drives the lower pull-down rises later
+(0.42 um pull-up). The cascode now sees at most 1.63 V at slow_cold and
+1.68 V at ss, -40 C and 2.0 V. A 0.42 um lower pull-down was tried first: it
+kept the stress as low, but the switches took 1.0 ns (boosted) and 1.3 ns
+(bootstrapped, IN = 0.25 V) to turn off at slow_cold, against 0.6 and 0.8 ns
+now, out of a non-overlap of about 2 ns.
 
 **Bottom plate pulled below ground at turn-on.** As a switch cell turned on,
 the capacitor shared its charge with the gate before the bottom plate was
@@ -252,8 +259,8 @@ driven, and the floating plate was pulled 0.5 V below ground with a 40 fF gate
 load (0.2 V in the bootstrapped switch). The device that selects the lift
 then saw 2.5 V. The plate ground now takes a copy of the clock complement that
 falls slowly (0.42 by 1 um pull-down), so the plate stays grounded while the
-charge is shared. The fast complement still drives the cascode pull-down, so
-that the cascode node is released at once.
+charge is shared. The other complement falls fast and releases the cascode
+node at once.
 
 **Spurious peaks from trapezoidal integration.** The first stress runs showed
 gate nodes ringing by 0.1 to 0.25 V from one time point to the next after each
@@ -276,15 +283,19 @@ and kept only 1.40 V across it. It is now 525 fF, and the switch reads
 
 **Still open: kicks on the slow clock copy and the bootstrap cascode node.**
 The slow-falling clock copy is held by a weak device, and the falling clock
-kicks it up to 77 mV below ground through the inverter's own capacitance.
-stress_supply reads 51 mV at typ, 66 mV at slow_hot and 77 mV at slow_cold
-against 50 mV (the worse of 1.6 and 2.0 V at each corner). At slow_hot and
+kicks it up to 79 mV below ground through the inverter's own capacitance.
+stress_supply reads 52 mV at typ, 65 mV at slow_hot, 79 mV at slow_cold and
+50 mV at fast_cold against 50 mV (the worse of 1.6 and 2.0 V at each
+corner). At slow_hot and
 2.0 V the worst device is instead a boosted bottom-plate switch of integrator
 2 at the start of P2, while its plate still holds V1.
 The bootstrapped switch's cascode node sits at VDD, so stress_vbs reads
-2.02 V against 1.95 V at a 2.0 V supply. Three changes were tried on the kick:
-a gate capacitor on the slow copy (the booster's cascode then saw 1.77 V at
+2.02 to 2.03 V against 1.95 V at a 2.0 V supply. Three changes were tried on
+the kick: a gate capacitor on the slow copy (the booster's cascode then saw 1.77 V at
 slow_cold, because its lower pull-down turned on first), a shorter pull-down
 in the slow copy (0.42 by 0.5 um: the plate dipped again and the select device
 saw 1.81 V), and a narrower pull-up in it (0.75 um: the booster's cascode saw
-1.70 V).
+1.70 V). Gate capacitors of 5 by 1 um on the slow copy and 2.5 by 1 um on the
+other complement brought slow_cold, and slow_hot and fast_cold at 2.0 V,
+within 47 mV, but they delayed turning off by a further 0.6 to 0.7 ns at
+slow_cold and were not kept.
