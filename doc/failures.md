@@ -285,13 +285,14 @@ and kept only 1.40 V across it. It is now 525 fF, and the switch reads
 The slow-falling clock copy is held by a weak device, and the falling clock
 kicks it up to 79 mV below ground through the inverter's own capacitance.
 stress_supply reads 52 mV at typ, 65 mV at slow_hot, 79 mV at slow_cold and
-50 mV at fast_cold against 50 mV (the worse of 1.6 and 2.0 V at each
-corner). At slow_hot and
-2.0 V the worst device is instead a boosted bottom-plate switch of integrator
-2 at the start of P2, while its plate still holds V1.
-The bootstrapped switch's cascode node sits at VDD, so stress_vbs reads
-2.02 to 2.03 V against 1.95 V at a 2.0 V supply. Three changes were tried on
-the kick: a gate capacitor on the slow copy (the booster's cascode then saw 1.77 V at
+50 mV at fast_cold against 50 mV (the worse of 1.6 and 2.0 V at each corner).
+At slow_hot and 2.0 V the worst device is instead a boosted bottom-plate
+switch of integrator 2 at the start of P2, while its plate still holds V1.
+The bootstrapped switch's cascode node sits at VDD, so stress_vbs reads 2.02
+to 2.03 V against 1.95 V at a 2.0 V supply.
+
+Three changes were tried on the kick, with the 0.42 um lower pull-down: a gate
+capacitor on the slow copy (the booster's cascode then saw 1.77 V at
 slow_cold, because its lower pull-down turned on first), a shorter pull-down
 in the slow copy (0.42 by 0.5 um: the plate dipped again and the select device
 saw 1.81 V), and a narrower pull-up in it (0.75 um: the booster's cascode saw
