@@ -1,6 +1,7 @@
 # WAVSTI build and runs
 
 CONFIG   := signoff/wavsti.toml
+CONFIGS  := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 SINE     := benches/sine.toml
 COSIM    := build/cosim/wavsti_cosim.so
 RTL      := rtl/wavsti_ctrl.sv
@@ -51,7 +52,7 @@ netlists: layout
 # Measurement tests, then the whole sign-off
 test: cosim netlists
 	python3 -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Whole modulator with a sine, at typical and at the other corners.
 # The runs share one folder, so start them together: make sine SINECORNERS="typ slow_hot"
