@@ -103,6 +103,85 @@ and 0.5% of a DAC step needs about 5.3 time constants, so the loop crossover in
 the transfer configuration must be at least 10 MHz with a margin of 70 degrees
 or more, which keeps a two-stage amplifier from ringing.
 
+## Layout
+
+Integrator 1 is drawn; the other blocks are simulated from their schematics.
+`make layout` runs `layout/int1.tcl` in Magic, which places the kit's device
+generators and joins them with straight wires, and writes every cell into
+`build/layout/wavsti_int1.gds`. `make netlists` extracts them (capacitance
+only), and `signoff/wavsti.toml` simulates the extracted OTA1, array and
+integrator in pm1, settle and the dc run. `doc/int1_layout.png` shows the top
+cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
+
+| cell | content | area (um2) |
+|---|---|---|
+| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 109 030 |
+| `wavsti_ota1` | OTA1 | 25 710 |
+| `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 20 748 |
+| `wavsti_swboot` | bootstrapped input switch, placed twice | 1 478 |
+| `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 415 |
+
+Each leaf is one row of devices under a channel of metal3 tracks, one net a
+track, with its MIM units beside the channel. Device pins rise to their track
+on metal2 and MIM plates reach it on metal4, so wires of two nets cross only
+on different layers. Wide transistors are split into single fingers of 8 to
+12 um, which LVS merges again. The switch cells follow `ip/switches.spice`
+device by device, and are compared with it less its estimated plate loads.
+
+In OTA1 the input pair is interleaved ABBA twice about the mirror diode, the
+tail is split into two groups of four on either side of it, and the fixed and
+common-mode halves of the second-stage sources, the first-stage loads and the
+second-stage drivers are each interleaved ABBA, so that every matched pair
+shares its centroid along the row. The pair's drains take the stripe away
+from its gate's wire. In each channel the virtual grounds lie next to each
+other and to the output that their CF faces, one empty track apart, and the
+spines of these four nets stand together, apart from the rest, so that both
+halves couple alike.
+
+### Capacitor array
+
+The unit is one `cap_mim_m3_1` of 8.3 x 8.3 um, 144 fF in Magic's value. CS,
+CF and CD of both sides take 30 units in two rows of 15, the lower row being
+the upper one turned half a turn with P and N exchanged:
+
+| row | columns 1 to 15 |
+|---|---|
+| upper | FP SP FN SN SP FP SN DP FN FP SP FN SN SP FP |
+| lower | FN SN SP FP SN FN FP DN SP FN SN SP FP SN FN |
+
+(F is CF, S is CS, D is CD; P and N are the sides.) A ring of 38 dummy units
+(17 above, 17 below and two at each end of both rows) has both plates on VSS,
+so that every active unit sees the same neighbours. The switches' channel
+runs between the two rows, whose centres are 46 um apart.
+
+Along the rows every group is centred exactly. Across them, a 7-unit group
+can't be: it has four units in one row and three in the other, so its
+centroid lies 1/14 of the row spacing, 3.3 um, off the array's centre. CS and
+CF of one side share the same rows, so the integrator's gain CS/CF carries no
+error from a linear gradient. What remains is a gradient across the rows of,
+for example, 1 % per mm, which makes the P side's CS and CF 0.007 % larger
+than the N side's, both by the same factor. Each CD unit sits in the middle
+column of one row, 26 um from the centroid of the CF it feeds, so the same
+gradient makes one side's DAC step 0.026 % larger and the other's as much
+smaller; the differential step is unchanged to first order.
+
+### Verification
+
+All five cells pass the kit's KLayout DRC deck and Magic's full rules with no
+error, and netgen LVS matches each of them; the planted crossing of the
+virtual grounds at OTA1's inputs (`tests/faults/int1_crossed_inputs.patch`)
+fails LVS of the top cell. Areas are the bounding boxes that LVS reports.
+The figures below come from `signoff sim` of each bench at each corner, on
+the extracted netlists, at commit 7f2abdf.
+
+| figure | bench, configuration | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| int1_settle, worst of the seven DAC steps | settle, `signoff/wavsti_int1.toml` | | 0.087 % | 0.164 % | |
+| pm1, lower of P1 and P2 | pm1, `signoff/wavsti.toml` | 82.4 deg | 83.6 deg | 86.5 deg | 81.7 deg |
+| pm1_p2, P2 | pm1, `signoff/wavsti.toml` | 85.1 deg | 85.9 deg | 86.5 deg | 84.8 deg |
+| crossover in P2 | pm1, `signoff/wavsti.toml` | 21.0 MHz | 15.3 MHz | 16.2 MHz | 30.2 MHz |
+| headroom_ota1 | pm1, `signoff/wavsti.toml` | 0.400 V | 0.262 V | 0.156 V | 0.498 V |
+
 ## Performance
 
 See the results table in the README, which names the run that made each
