@@ -118,3 +118,102 @@ Second review
      - serious
      - The code for the DAC and CODE is latched at the end of P1 from the trial bits, so undecided bits take fixed values (the bit under trial at one, the rest at zero); VALIDs after P1 are ignored and the search restarts in every P1.
      - Built in ``rtl/wavsti_ctrl.sv``. The ``logic`` bench (``benches/logic``) gives one conversion in ten a decision after P1 and one in ten none, and checks CODE and all seven pulses against its model: rows logic_failures, logic_compared, logic_reset.
+
+Repairs after the first landing
+-------------------------------
+
+The first landing was read again with its runs. Five faults were found in
+the circuit, the decks and the measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The one-period reader fitted the tone and the mean by plain least squares, which empties bins 0 and 1 of the residual's rectangular spectrum and leaves the shaped noise's boundary leakage in Hann bins 1 and 2. The ideal loop read 62.7 dB at a start phase of 0.39 rad, and the first sine run read 62.5 dB.
+     - serious
+     - The tone and the mean are fitted with the Hann window as weights, and the noise is read from Hann bins 2 to the band edge of the residual. The residual's block means are printed with the figure.
+     - ``tests/test_spectrum.py``: the ideal loop at 24 tone phases and start states reads 88 to 99 dB. The sine run at typ reads 86.8 dB. A known second and third harmonic on that loop does not read within 1 dB at every phase, and stays as a listed miss (pending ``reader-harmonics``).
+   * - D2
+     - The flops hold P2 and RST high from the first nanosecond, so no booster or bootstrap clocked by P2 charges during reset. The decks hid this, because the logic model started at 0 and every P2 booster charged in the operating point. At ss, -40 C, 1.6 V OTA2's reset gate then sits at 1.38 V and the SAR does not track.
+     - serious
+     - The asynchronous reset is the power-on hold only. After RST_N rises, RST stays asserted for four samples while P2 opens in ticks 0 and 1 of each, with P1, P3 and P4 low. OTA2 keeps its reset path through those pulses. The decks take P2 and RST at their reset levels into the operating point (the logic model's P2 and RST leave inverted and the deck inverts them back, and the model is built with ``--x-initial-edge``), and print v(p2r), v(rstr) and the SAR top-plate booster at t = 0.
+     - Row first_codes (``dc`` at every corner): the first four codes against the sums that the array sampled. Rows stab_o1 and stab_o2 read from t = 0. The ``logic`` bench counts four charge pulses of two ticks each, and the planted fault ``tests/faults/logic_no_charge.patch`` (no charge pulses) fails logic_failures.
+   * - D3
+     - Device bypass in the modulator decks left about 450 uV rms of error in V1's increment every sample, against 126 uV rms of in-band error for 72 dB.
+     - serious
+     - ``benches/modulator.inc`` sets ``bypass=0`` with ``chgtol=3e-14`` and the decks keep ``xtrtol`` at 2.
+     - ``make accuracy``: the first 16 conversions of the sine run against a run at reltol 1e-5, chgtol 1e-17, trtol 1 (figures in the README).
+   * - D4
+     - At 2.0 V OTA2's CMFB switches saw 2.14 V from gate to channel through P2 (fast_cold), and the gate booster's pull-down cascode 2.11 V from drain to source for 20 to 40 ps at turn-off (ss, -40 C, 2.0 V).
+     - serious
+     - Every OTA2 switch that is not on VCM is a transmission gate, and OTA2 has no booster left. The gate booster's cascode node is held by an NMOS follower, its plate is grounded by a slow-falling copy of the clock, and its capacitor is 525 fF. The cascode now sees 1.63 V at slow_cold and 1.68 V at ss, -40 C, 2.0 V, and OTA2's switches at most 1.68 V.
+     - Rows stress_supply and stress_vbs (``stress`` at every corner, at 1.6 and 2.0 V). Both are still missed, by a clock kick of up to 79 mV below ground and by the bootstrap's cascode node at VDD (2.03 V of Vbs at 2.0 V), and stand in ``signoff/pending``.
+   * - D5
+     - pm1 and settle fed PB from an ideal 10 uA source, while the bias block gives 7.9 uA at slow_cold and about 12 % more than nominal at fast_cold.
+     - minor
+     - Both benches take PB from ``wavsti_bias``.
+     - ``pm1``, ``settle`` at their corners.
+
+Review of the amended plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - func_typ reads typ.sndr_db from ``signoff/wavsti.toml``, which has no typ bench, so it can't leave the pending list while the sine run stays outside CI.
+     - serious
+     - The row stays pending, with the figure and the commit of the last ``make typ``, until the typ bench runs within CI's two hours (about 7 s a sample with bypass off).
+     - Pending row ``wavsti:spec:func_typ``.
+   * - P2
+     - The logic could not pulse P2 while RST_N was low, and the decks did not start in reset.
+     - serious
+     - As D2.
+     - As D2.
+   * - P3
+     - A stress budget that included gate to bulk failed every boosted switch, and a check at fast_cold alone missed the 2.11 V cascode spike at slow, cold and 2.0 V.
+     - serious
+     - Gate to channel for boosted and bootstrapped devices, the run's supply plus 50 mV for |Vgs|, |Vgd| and |Vds|, 1.95 V for |Vbs|, at every corner with no time allowance.
+     - ``stress`` at every corner and at ss, -40 C, 2.0 V.
+   * - P4
+     - Leaf cells alone never show DRC, LVS or extraction of integrator 1 as a whole, so a swapped virtual ground could pass.
+     - serious
+     - ``wavsti_int1`` is drawn as a top cell that places the OTA1 leaf, the array leaf and the switch cells and routes the loop nets.
+     - DRC, LVS and int1_settle in ``signoff/wavsti_int1.toml``. The planted fault crosses the virtual grounds at OTA1's inputs.
+   * - P5
+     - pm1 read margins by instance name, which extraction renumbers, and a booster inside the array leaf can't be held at its phase level in an operating point.
+     - serious
+     - pm1 reads the margins of every device under the amplifier, and the boosters and bootstraps are leaves of their own outside the array.
+     - ``pm1`` at every corner.
+   * - P6
+     - During the reset pulses V2's common mode must keep a path while OTA2's reset switches open with P2.
+     - minor
+     - As D2.
+     - ``int2_step`` and ``dc``.
+   * - P7
+     - The typ bench's text for one period named the Hann bins rather than the fit.
+     - minor
+     - As D1.
+     - ``tests/test_spectrum.py``.
+   * - P8
+     - The CI-time budget used run times measured with bypass on.
+     - minor
+     - The README records the CI time with bypass off.
+     - README, Run times.
+   * - P9
+     - A 2 x 15 array can't centre a 7-unit group exactly.
+     - minor
+     - The datasheet states the residual gradient error.
+     - ``doc/datasheet.md``, Layout.

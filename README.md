@@ -11,10 +11,10 @@ matching.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and the
 conversion control is synthesisable SystemVerilog that runs inside the
-transistor decks through ngspice's d_cosim with Verilator. The design is at
-its first cut: every circuit figure below comes from the schematic. The
-model, the drawn integrator 1 and the planted faults are listed in
-`signoff/pending`.
+transistor decks through ngspice's d_cosim with Verilator. Integrator 1 is
+drawn in Magic from the kit's device generators, checked for DRC and LVS,
+and its extracted netlist is simulated by its own benches. The model and the
+open items are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -34,13 +34,14 @@ model, the drawn integrator 1 and the planted faults are listed in
 | `ip/bias.spice` | `wavsti_bias` | beta multiplier with start-up, lvt PMOS mirrors |
 | `ip/ota1.spice`, `ip/ota2.spice` | `wavsti_ota1`, `wavsti_ota2` | two-stage Miller OTAs, lvt PMOS input pairs, switched-capacitor CMFB |
 | `ip/switches.spice` | `wavsti_swboot`, `wavsti_boost` | bootstrapped switch, gate booster |
-| `ip/int1.spice` | `wavsti_int1` | integrator 1 with the split-time DAC (15 MIM units a side) |
+| `ip/int1.spice` | `wavsti_int1`, `wavsti_int1_array` | integrator 1 with the split-time DAC (15 MIM units a side); the array leaf holds the capacitors and plain switches |
 | `ip/int2.spice` | `wavsti_int2` | integrator 2 |
 | `ip/sar.spice` | `wavsti_sar` | binary MIM array that also forms S = U + 2 V1 + V2 |
 | `ip/comparator.spice` | `wavsti_cmp`, `wavsti_sardly` | StrongARM latch with VALID, SAR delay cell |
 | `ip/phases.spice` | `wavsti_phases` | non-overlap generator, early phases, switch drivers |
 | `ip/wavsti.spice` | `wavsti` | the modulator core |
-| `rtl/wavsti_ctrl.sv` | `wavsti_ctrl` | asynchronous SAR control, seven-pulse sequencer, reset |
+| `rtl/wavsti_ctrl.sv` | `wavsti_ctrl` | asynchronous SAR control, seven-pulse sequencer, reset with charge pulses |
+| `layout/int1.tcl` | | integrator 1 drawn from the kit's generators (`make layout`) |
 
 The design is described in `doc/datasheet.md` and `doc/quantizer.md`, the
 review of its plan in `doc/design_review.rst`, and the design failures met on
@@ -48,42 +49,65 @@ the way in `doc/failures.md`.
 
 ## Getting started
 
-You need ngspice 45 built with d_cosim, Verilator, Icarus Verilog, the
-OpenROAD flow under `$FLOW_HOME`, the SKY130 PDK under `$PDK_ROOT`, Python 3
-with numpy, scipy, matplotlib and pytest, and the project's sign-off tool
-`signoff`. On a fresh machine two commands do the
+You need ngspice 45 built with d_cosim, Verilator, Icarus Verilog, Magic,
+netgen and KLayout, the OpenROAD flow under `$FLOW_HOME`, the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with numpy, scipy, matplotlib and pytest, and the
+project's sign-off tool `signoff`. On a fresh machine two commands do the
 work:
 
-    make typ      # the sine run at typical (about two hours), its SNDR and doc/typ_spectrum.png
-    make test     # the measurement tests, then signoff run signoff/wavsti.toml
+    make typ      # the sine run at typical (about three hours), its SNDR and doc/typ_spectrum.png
+    make test     # the measurement tests, then signoff run on every configuration in signoff/
 
 `make test` is the test command, and `.ci/run` installs the packages and
-calls it. Its last line is the sign-off's verdict: only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending`. `make corners` runs the whole modulator at the slow and fast
-corners, and `make mismatch` repeats the DC run over fixed-seed mismatch
-samples.
+calls it. It draws integrator 1 (`make layout`) and extracts it before it runs
+`signoff run signoff/wavsti.toml` and `signoff run signoff/wavsti_int1.toml`.
+The last line of each run is the sign-off's verdict: only SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands in
+`signoff/pending`.
+
+Other targets run outside CI and print their progress:
+
+| target | what it runs |
+|---|---|
+| `make corners` | the sine run at slow_hot, slow_cold and fast_cold, one core each |
+| `make sine SINECORNERS="typ slow_cold"` | the sine run at several corners at once (they share one run folder) |
+| `make mismatch` | the dc run over five fixed-seed mismatch samples at typ and slow_cold |
+| `make accuracy` | the first 16 conversions of the sine run with the decks' tolerances against a tight reference |
+| `make logic`, `make flow` | the logic bench, and the stock OpenROAD flow on the logic |
+
+## Power-up
+
+The flops of the control logic take their reset values from the first
+nanosecond, so RST and P2 are high while RST_N is low and no booster or
+bootstrap clocked by P2 can charge. After RST_N rises the logic holds RST for
+four more samples while its counter runs. In each of them P2 opens in ticks 0
+and 1, with P1, P3 and P4 low, and every P2-clocked booster and bootstrap
+charges. Both CMFBs stay at their reset levels and both integrators stay
+shorted through these pulses. Conversions start at the next sample. Every
+whole-modulator deck starts with P2 and RST high in the operating point and
+prints v(p2r), v(rstr) and the SAR top-plate booster's voltage at t = 0 (at
+slow_cold 1.6 V, 1.6 V and 0.58 V, where a charged booster holds about 1.6 V).
 
 ## Results
 
-Every circuit figure below is from the schematic. Except for the sine run,
-all come from one run of `.ci/run` on a clean clone at commit 5e009c3, that is
-`signoff run signoff/wavsti.toml` (CI in the tables). The sine run is
-`make typ`, which runs `signoff sim benches/sine.toml typ --corner typ`.
-The sine run misses its row: it reads 62.5 dB against 72 dB, with second and
-third harmonics near -58 dBc, and the cause is not traced yet. Its spectrum
-is `doc/typ_spectrum.png`.
+Every figure below comes from one run of `.ci/run` on a clean clone with an
+empty HOME at commit 778f826 (CI in the tables), except where another run is
+named. pm1, pm1_p2 and settle1 simulate integrator 1, its OTA1 leaf and its
+array leaf from the netlists that `signoff extract` writes from the drawn
+layout (extracted). Every other figure is from the schematic, and the dc runs
+simulate integrator 1 from its schematic too, because the modulator cell that
+they list is a parent of the drawn cells.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
-| func_typ, SNDR of the sine run | >= 72 dB | 62.5, unmet | | | | make typ at commit e4ccc22 |
+| func_typ, SNDR of the sine run | >= 72 dB | 86.8 | | | | make sine at commit e861359, schematic |
 | func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI |
-| stab_o1, V1 distance to a rail | >= 0.2 V | | 0.220 | 0.236 | | CI |
-| stab_o2, V2 distance to a rail | >= 0.2 V | | 0.575 | 0.518 | | CI |
-| idd, supply current | <= 0.8 mA | 0.433 | | | | CI |
-| pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 83.3 | 85.0 | 89.8 | 81.5 | CI |
-| pm2, integrator 2 (lower of P1 and P2) | >= 55 deg | 88.5 | 88.4 | 89.8 | 88.4 | CI |
-| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.0050 | 0.0107 | | CI |
+| stab_o1, V1 distance to a rail from t = 0 | >= 0.2 V | | 0.237 | 0.225 | | CI |
+| stab_o2, V2 distance to a rail from t = 0 | >= 0.2 V | | 0.591 | 0.537 | | CI |
+| idd, supply current | <= 0.8 mA | 0.434 | | | | CI |
+| pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 82.4 | 83.6 | 86.5 | 81.7 | CI, extracted |
+| pm2, integrator 2 (lower of P1 and P2) | >= 55 deg | 88.5 | 88.3 | 89.8 | 88.3 | CI |
+| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.101 | 0.170 | | CI, extracted |
 | cmp_offset, sigma of 30 samples | <= 5 mV | 1.91 | | | | CI |
 | startup_iref | >= 2 uA | 10.5 | 10.2 | 7.9 | 11.4 | CI |
 | startup_time | <= 20 us | 4.36 | 4.37 | 4.49 | 4.45 | CI |
@@ -92,32 +116,37 @@ The project's own rows, from the design review:
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
-| ron_boot, bootstrapped switch | <= 1000 ohm | | | 179 | | CI |
-| ron_boost, boosted NMOS on a mid-rail node | <= 600 ohm | | | 463 | | CI |
+| first_codes, first four codes against the sampled sums | 0 | 0 | 0 | 0 | 0 | CI |
+| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 51.7 / 49.5 | 63.9 / 64.8 | 79.1 / 52.6 | 37.9 / 49.7 | CI, unmet |
+| stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.62 / 2.02 | 1.62 / 2.02 | 1.63 / 2.03 | 1.62 / 2.02 | CI, unmet at 2.0 V |
+| ron_boot, bootstrapped switch | <= 1000 ohm | | | 182 | | CI |
+| ron_boost, boosted NMOS on a mid-rail node | <= 600 ohm | | | 408 | | CI |
 | ron_nmos, plain NMOS near ground | <= 600 ohm | | | 325 | | CI |
 | ron_pmos, lvt PMOS on VREFP | <= 3000 ohm | | | 2021 | | CI |
-| headroom_ota1, Vds beyond saturation | >= 0.1 V | | | 0.130 | | CI |
+| headroom_ota1, Vds beyond saturation | >= 0.1 V | | | 0.156 | | CI, extracted |
 | headroom_ota2 | >= 0.1 V | | | 0.246 | | CI |
 | headroom_bias | >= 0.1 V | | | 0.478 | | CI |
-| pm1_p2, integrator 1 in P2 | >= 70 deg | 85.1 | 86.4 | 89.8 | 83.9 | CI |
+| pm1_p2, integrator 1 in P2 | >= 70 deg | 85.1 | 85.9 | 86.5 | 84.8 | CI, extracted |
 | valid_stuck, precharges without VALID falling | 0 | 0 | 0 | 0 | 0 | CI |
 | valid_early, VALID ahead of the decision | 0 | 0 | 0 | 0 | 0 | CI |
 | cmp_decide, clock to VALID at 1 mV | <= 30 ns | 2.98 | 3.93 | 4.48 | 2.51 | CI |
 | sar_sign, trial thresholds of the wrong sign | 0 | 0 | 0 | 0 | 0 | CI |
-| int2_gain, step gain of integrator 2 | 0.99 to 1.01 | 0.998 | 0.998 | 0.997 | 0.998 | CI |
+| int2_gain, step gain of integrator 2 | 0.99 to 1.01 | 1.003 | 1.006 | 0.999 | 1.001 | CI |
 | sardly_rise, SAR delay cell | 1 to 10 ns | 1.58 | 1.36 | 1.94 | 1.91 | CI |
 
 The control logic runs in Icarus Verilog against a model in its testbench
 (`make logic`). One conversion in ten gets a decision after P1 and one in ten
-gets none; CODE and every DAC pulse must match the model's.
+gets none, and CODE and every DAC pulse must match the model's. The bench
+also counts the four charge pulses of P2 after the release of RST_N and
+checks that P2 and RST are high during the power-on hold.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | logic_failures, mismatches against the model | 0 | 0 | CI |
 | logic_compared, conversions compared | >= 1000 | 1200 | CI |
 | logic_reset, unknown output bits in reset | 0 | 0 | CI |
-| flow_setup, worst setup slack, 5 % derate | >= 0 ns | 0.107 (ss, -40 C, 1.6 V) | CI |
-| flow_hold, worst hold slack, 5 % derate | >= 0 ns | 0.217 (ff, -40 C, 1.95 V) | CI |
+| flow_setup, worst setup slack, 5 % derate | >= 0 ns | 0.102 | CI |
+| flow_hold, worst hold slack, 5 % derate | >= 0 ns | 0.203 | CI |
 | flow_violations, left by the detailed router | 0 | 0 | CI |
 
 `make flow` runs the kit's stock OpenROAD flow (sky130hd) on the logic and
@@ -125,29 +154,53 @@ times the routed netlist with its parasitics at ss 100 C and -40 C at 1.6 V
 and ff -40 C and 100 C at 1.95 V (`benches/flow/constraint.sdc` says what is
 timed).
 
-The model rows, the drawn integrator 1, the logic's current and the planted
-faults are not built yet, and `signoff/pending` lists them with every
-other open item.
+Integrator 1 drawn (`signoff/wavsti_int1.toml`, CI): DRC (Magic and the
+kit's KLayout deck), netgen LVS and C-only extraction pass for all five drawn
+cells (wavsti_int1, wavsti_ota1, wavsti_int1_array, wavsti_swboot and
+wavsti_boost). Its layout is `doc/int1_layout.png` and the datasheet's Layout
+section.
+
+Planted faults, each a patch that signoff applies to a copy (CI):
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/logic_no_charge.patch` | P2 no longer opens during the reset samples | logic_failures |
+| `tests/faults/cmp_small_pair.patch` | comparator input pair drawn at 4/0.35 um | cmp_offset |
+| `tests/faults/int1_crossed_inputs.patch` | virtual grounds crossed at OTA1's inputs in the layout | LVS of wavsti_int1 |
+
+Runs outside CI:
+
+| run | commit | figures |
+|---|---|---|
+| sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz, residual block means within 2.7e-3 of full scale, `doc/typ_spectrum.png` |
+| sine run at the other corners (make corners) | e861359 | not complete in this landing, see `signoff/pending` |
+| make mismatch at typ, five samples, schematic | 8e75251 | func_dc 0.045 to 0.40 %, stab_o2 0.47 to 0.52 V, stab_o1 0.188 to 0.267 V (one sample below 0.2 V) |
+| make accuracy, 16 conversions at typ, schematic | e47006e | V1 increment error 8.8 uV rms, 15.3 uV at most, codes identical |
+| dc at ff, 125 C, 1.6 V, high RC (crossing) | e47006e | stab_o1 0.210 V, first_codes 0, func_dc 0.045 % |
+
+The sine run predates the last changes to the switch cells (commits 3ca6824
+and 8e75251) and the drawn integrator's extracted netlists. The model rows,
+the logic's current and the open items are in `signoff/pending`.
 
 ## Run times
 
-The whole modulator has about 700 transistors and takes about 10 s of one
-core for each sample, so its benches dominate. In the CI run on 8 cores the
-64-sample DC run took 564 to 788 s at each corner, the flow 450 s, pm1 59 to
-151 s, the SAR bench about 65 s, settle 65 s, each of the 34 comparator runs
-about 12 s and the other benches, the logic bench among them, less than 30 s.
-`.ci/run` took 914 s in all.
+The whole modulator has about 700 transistors and, with device bypass off,
+takes 12 to 20 s of one core for each sample, so its benches dominate. The
+64-sample dc run takes about 17 minutes of one core at typ. CI_TIMES
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
-two start-up samples, 64 settling samples and 640 samples read, 1125 us of
-simulated time. It took 100 minutes on one core (`make typ` at commit
-e4ccc22, with other runs on the machine). Two periods, as planned, would take
-about four hours.
+four charge samples, two start-up samples, 64 settling samples and 640
+samples read, 1131 us of simulated time. At typ it took 3 h 14 min of wall
+time on one core with other runs on the machine. It prints its progress every
+32 conversions.
 
-The modulator decks set `xtrtol` to 2 and `chgtol` to 30 fC, which halves
-their time. XSPICE cuts trtol to 1 for the whole circuit once the logic is
-present. Looser settings changed the SAR's decisions, so they are not used
-(see `doc/failures.md`). ngspice prints the occasional "XSPICE time is behind
-vtime" from d_cosim (36 times in the DC run at typ, 118 at fast_cold, each
-a few picoseconds); the runs complete and their codes are read at the P1
-edges.
+The modulator decks run with `bypass=0`, `chgtol=3e-14` and `xtrtol` 2
+(`benches/modulator.inc`). `make accuracy` compares the first 16 conversions
+of the sine run at these settings with a run at reltol 1e-5, abstol 1e-12,
+vntol 1e-8, chgtol 1e-17 and trtol 1: V1's increment from sample to sample
+differs by 8.8 uV rms (15.3 uV at most) and every code agrees. The
+reference took 106 minutes of wall time on one core and the decks' run 4.5
+minutes, both beside other runs. ngspice prints the occasional
+"XSPICE time is behind vtime" from d_cosim (470 times in the sine run at
+typ, each a few picoseconds); the runs complete and their codes are read at
+the P1 edges.

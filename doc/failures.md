@@ -124,17 +124,16 @@ right after the input transfer (listed under crossings in `signoff/pending`).
 ## Sine run
 
 **SNDR of 62.5 dB against 72 dB.** The first sine run at typ (one tone period,
-`make typ` at commit e4ccc22) has its in-band error at 1 and 2 kHz, at -72 dB
-in each bin where the ideal loop of the architecture has -115 dB, and a fit of
-the record gives second and third harmonics near -58 dBc. The shaped noise
-above 3 kHz is close to the ideal loop's. The cause is not traced yet. OTA1's
-gain over the swing is not enough to explain it: pm1 at typ gives 63.5 dB at
-the centre and 61.1 dB with the outputs at +/-0.55 V a side, which by estimate
-leaves harmonics near -76 dBc. Still to be ruled out are the input transfer
-through the 1 kohm source and the bootstrapped input switch, and the accuracy
-of the transient itself: after three samples V1 differed by 0.2 to 0.4 mV
-between ngspice's default tolerances and reltol 1e-4, about -65 dB of the
-signal.
+`make typ` at commit e4ccc22) read 62.5 dB, with what looked like second and
+third harmonics near -58 dBc. Both came from the reader, not the circuit (see
+Measurements below). Read with the Hann-weighted fit, the sine run at commit
+e861359 gives 86.8 dB.
+
+**Device bypass in the modulator decks.** With `bypass=1` V1's increment from
+one sample to the next was off by about 450 uV rms against a tight reference,
+mostly as a gain error of the DAC and input charges. That is large against
+the 126 uV rms of in-band error that 72 dB allows. The decks now run with
+bypass off, and `make accuracy` gives 8.8 uV rms over 16 conversions.
 
 ## Run time
 
@@ -160,6 +159,25 @@ rise. That order is set by the handshake itself, because the comparator only
 returns VALID after SARCLK has risen again and passed the SAR delay cell.
 SARCLK is now left untimed, the trial bits B keep their constraint, and the
 worst setup slack is 0.11 ns.
+
+**Operating point outside reset.** The logic model's flops start at 0 and
+d_cosim hands that state to the operating point, so every deck saw P2 and RST
+low at t = 0 and charged every P2-clocked booster in the operating point. In
+silicon both are high from the first nanosecond and those boosters never
+charge while RST_N is low. P2 and RST now leave the wrapper inverted and the
+deck inverts them back, so the operating point sees P2 and RST high, and the
+reset holds four charge samples after RST_N rises.
+
+**P2 glitched low at the start of every deck.** At the model's first
+evaluation, 0.1 ns into the run, its flops were still at 0 and P2 fell for
+0.6 ns until the first clock edge applied the reset. P2E followed it and
+briefly released the SAR's top plates. The model is now built with
+`--x-initial-edge`, which applies the asynchronous reset at its first
+evaluation.
+
+**A comment read as a tool directive.** Verilator takes a comment that begins
+with its own name as a directive and stopped on "Unknown verilator comment".
+The comment in the wrapper was reworded.
 
 ## Measurements
 
