@@ -154,9 +154,10 @@ times the routed netlist with its parasitics at ss 100 C and -40 C at 1.6 V
 and ff -40 C and 100 C at 1.95 V (`benches/flow/constraint.sdc` says what is
 timed).
 
-Integrator 1 drawn (`signoff/wavsti_int1.toml`, CI): DRC (Magic and the
-kit's KLayout deck), netgen LVS and C-only extraction pass for all five drawn
-cells (wavsti_int1, wavsti_ota1, wavsti_int1_array, wavsti_swboot and
+Integrator 1 drawn (`signoff/wavsti_int1.toml`, CI, SIGNOFF PASS): int1_settle
+on the drawn block, extracted, reads 0.087 % at slow_hot and 0.164 % at
+slow_cold against 0.5 %. DRC (Magic and the kit's KLayout deck), netgen LVS
+and C-only extraction pass for all five drawn cells (wavsti_int1, wavsti_ota1, wavsti_int1_array, wavsti_swboot and
 wavsti_boost). Its layout is `doc/int1_layout.png` and the datasheet's Layout
 section.
 
@@ -186,7 +187,12 @@ the logic's current and the open items are in `signoff/pending`.
 
 The whole modulator has about 700 transistors and, with device bypass off,
 takes 12 to 20 s of one core for each sample, so its benches dominate. The
-64-sample dc run takes about 17 minutes of one core at typ. CI_TIMES
+64-sample dc run takes about 17 minutes of one core at typ. The CI run at commit 778f826 on
+8 cores took 41 minutes of wall time and 154 minutes of CPU (153 user, 0.6
+system): `signoff run signoff/wavsti.toml` took 37 minutes, most of it the
+four dc runs in parallel, and `signoff run signoff/wavsti_int1.toml` with
+DRC, LVS, extraction and int1_settle about 3 minutes. On two cores the four
+dc runs alone would take about 45 minutes by estimate (not run).
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
 four charge samples, two start-up samples, 64 settling samples and 640
