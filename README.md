@@ -100,7 +100,7 @@ they list is a parent of the drawn cells.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
-| func_typ, SNDR of the sine run | >= 72 dB | 86.8 | | | | make sine at commit e861359, schematic |
+| func_typ, SNDR of the sine run | >= 72 dB | 86.8 | | 95.0 | | make sine at commit e861359, schematic |
 | func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI |
 | stab_o1, V1 distance to a rail from t = 0 | >= 0.2 V | | 0.237 | 0.225 | | CI |
 | stab_o2, V2 distance to a rail from t = 0 | >= 0.2 V | | 0.591 | 0.537 | | CI |
@@ -174,7 +174,7 @@ Runs outside CI:
 | run | commit | figures |
 |---|---|---|
 | sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz, residual block means within 2.7e-3 of full scale, `doc/typ_spectrum.png` |
-| sine run at the other corners (make corners) | e861359 | not complete in this landing, see `signoff/pending` |
+| sine run at slow_cold, schematic (make corners) | e861359 | 95.0 dB; slow_hot and fast_cold were stopped at 128 and 96 conversions to free cores for the typ run, see `signoff/pending` |
 | make mismatch at typ, five samples, schematic | 8e75251 | func_dc 0.045 to 0.40 %, stab_o2 0.47 to 0.52 V, stab_o1 0.188 to 0.267 V (one sample below 0.2 V) |
 | make accuracy, 16 conversions at typ, schematic | e47006e | V1 increment error 8.8 uV rms, 15.3 uV at most, codes identical |
 | dc at ff, 125 C, 1.6 V, high RC (crossing) | e47006e | stab_o1 0.210 V, first_codes 0, func_dc 0.045 % |
