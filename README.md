@@ -191,7 +191,11 @@ takes 12 to 20 s of one core for each sample, so its benches dominate. The
 8 cores took 41 minutes of wall time and 154 minutes of CPU (153 user, 0.6
 system): `signoff run signoff/wavsti.toml` took 37 minutes, most of it the
 four dc runs in parallel, and `signoff run signoff/wavsti_int1.toml` with
-DRC, LVS, extraction and int1_settle about 3 minutes. On two cores the four
+DRC, LVS, extraction and int1_settle about 3 minutes. A second run at
+commit d25051f, which holds the final open items, took 34 minutes of wall
+time and 136 minutes of CPU and ended SIGNOFF OPEN for `signoff/wavsti.toml`
+and SIGNOFF PASS for `signoff/wavsti_int1.toml`; its figures equal the first
+run's. On two cores the four
 dc runs alone would take about 45 minutes by estimate (not run).
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
