@@ -110,7 +110,8 @@ Integrator 1 is drawn; the other blocks are simulated from their schematics.
 generators and joins them with straight wires, and writes every cell into
 `build/layout/wavsti_int1.gds`. `make netlists` extracts them (capacitance
 only), and `signoff/wavsti.toml` simulates the extracted OTA1, array and
-integrator in pm1, settle and the dc run. `doc/int1_layout.png` shows the top
+integrator in pm1 and settle. The dc run lists the modulator cell above them
+and still simulates integrator 1 from its schematic. `doc/int1_layout.png` shows the top
 cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
