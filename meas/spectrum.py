@@ -69,56 +69,59 @@ def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
     return 10 * np.log10(signal / noise)
 
 
+HARMONICS = (2, 3)
+
+
 def fit_tone(samples, periods=1):
-    """Power of the tone fitted to a record, and the residual after the tone and the mean.
+    """Fit of the mean, the tone and its second and third harmonics to a record.
 
     The fit is weighted by the Hann window, which keeps the shaped noise's
-    jump at the record's ends out of the fitted tone. The same weights tie
-    each bin to its neighbours, so the second and third harmonics are fitted
-    alongside and left in the residual. Without them a second harmonic
-    would pull the tone of a one-period record and hide up to 5 dB of itself.
+    jump at the record's ends out of the fitted tone. Those weights also tie
+    each bin to its neighbours, so the harmonics are fitted with the tone
+    rather than left to pull it. Returns the tone's power, the harmonics'
+    power, the residual after the tone and the mean, and the harmonics.
     """
     samples = checked(samples)
     count = len(samples)
     phase = 2 * np.pi * periods * np.arange(count) / count
     columns = [np.ones(count)]
-    for order in (1, 2, 3):
+    for order in (1, *HARMONICS):
         columns += [np.sin(order * phase), np.cos(order * phase)]
     basis = np.column_stack(columns)
     weight = np.sqrt(hann(count))
     fit, *_ = np.linalg.lstsq(basis * weight[:, None], samples * weight, rcond=None)
-    power = (fit[1] ** 2 + fit[2] ** 2) / 2
-    return power, samples - basis[:, :3] @ fit[:3]
+    tone = (fit[1] ** 2 + fit[2] ** 2) / 2
+    harmonics = np.sum(fit[3:] ** 2) / 2
+    return tone, harmonics, samples - basis[:, :3] @ fit[:3], basis[:, 3:] @ fit[3:]
 
 
 def single_period_sndr(samples, sample_rate=SAMPLE_RATE, band=BAND):
     """SNDR in dB of a record of exactly one tone period.
 
-    With one period the tone sits in bin 1 beside the mean, so its power
-    comes from fit_tone. The noise is the residual's Hann spectrum from bin 2
-    to the band edge, scaled so that white noise reads its share of the
-    variance. Bins 0 and 1 are left out because the weighted fit has emptied
-    them of all but a sixth of any second harmonic. A white floor therefore
-    reads 1 dB low over a 5 kHz band, while shaped noise holds almost
-    nothing there.
+    With one period the tone sits in bin 1 beside the mean and its second
+    and third harmonics in bins 2 and 3, whose Hann copies overlap. Their
+    powers therefore come from fit_tone, and the noise is the Hann spectrum
+    of what the fit leaves, from bin 2 to the band edge, scaled so that
+    white noise reads its share of the variance. A white floor reads about
+    0.4 dB low this way, and a harmonic reads its own power.
     """
     samples = checked(samples)
     count = len(samples)
     top = int(np.floor(band * count / sample_rate))
-    if top < 2:
+    if top < max(HARMONICS):
         raise ValueError("the band holds no bin outside the signal")
-    signal, residual = fit_tone(samples)
-    power = spectrum(residual)
+    signal, distortion, residual, harmonics = fit_tone(samples)
+    power = spectrum(residual - harmonics)
     noise = 2 * power[2:top + 1].sum() / (count * np.sum(hann(count) ** 2))
-    if noise <= 0:
+    if noise + distortion <= 0:
         return float("inf")
-    return 10 * np.log10(signal / noise)
+    return 10 * np.log10(signal / (noise + distortion))
 
 
 def block_means(samples, blocks=BLOCKS):
     """Means of the residual after the tone and the mean, over equal blocks of the record."""
     periods = round(len(samples) * TONE / SAMPLE_RATE)
-    _, residual = fit_tone(samples, periods)
+    _, _, residual, _ = fit_tone(samples, periods)
     return np.array([block.mean() for block in np.array_split(residual, blocks)])
 
 

@@ -80,9 +80,7 @@ def test_one_period_counts_the_second_harmonic_and_not_the_offset(phase):
     second = 0.7e-4 * np.sin(2 * np.pi * 2 * n / 640 + 0.7)
     outside = 0.07 * np.sin(2 * np.pi * 20 * n / 640)
 
-    # leave out the sixth of the harmonic that lies in bin 1
-    expected = 80 + 10 * np.log10(6 / 5)
-    assert spectrum.sndr(tone + second + outside + 0.2) == pytest.approx(expected, abs=0.05)
+    assert spectrum.sndr(tone + second + outside + 0.2) == pytest.approx(80.0, abs=0.05)
 
 
 def start_cases(count, seed=20261223):
@@ -103,9 +101,6 @@ def test_ideal_one_period_reads_above_80_db_at_any_phase_and_start(phase, v1, v2
     assert reading > 80
 
 
-@pytest.mark.xfail(strict=True, reason="one period puts the second and third harmonics in neighbouring "
-                   "bins, whose Hann copies overlap in bins 2 and 3, and their cross term makes the SNDR read "
-                   "2.5 to 6 dB high at these phases")
 @pytest.mark.parametrize("phase", [0.39, 0.79, 1.57, 1.96])
 def test_ideal_one_period_reads_known_harmonics(phase):
     amplitude = 10 ** (TONE_DBFS / 20)
@@ -129,9 +124,18 @@ def test_ideal_one_period_reads_a_lone_harmonic(phase, order):
     x = 2 * np.pi * np.arange(64 + 640) / 640 + phase
     distorted = stream - amplitude * 10 ** (-50 / 20) * np.sin(order * x + 0.5)
 
-    # leave out the second harmonic's sixth in bin 1
-    expected = 50 + (10 * np.log10(6 / 5) if order == 2 else 0)
-    assert spectrum.sndr(spectrum.record(distorted)) == pytest.approx(expected, abs=0.3)
+    assert spectrum.sndr(spectrum.record(distorted)) == pytest.approx(50.0, abs=0.3)
+
+
+def test_one_period_reads_a_white_floor_within_1_db():
+    rng = np.random.default_rng(20261223)
+    n = np.arange(640)
+
+    # 1e-3 rms over 320 bins, four of them (bins 2 to 5) in the band
+    expected = 10 * np.log10(0.7 ** 2 / 2 / (1e-6 * 4 / 320))
+    readings = [spectrum.sndr(0.7 * np.sin(2 * np.pi * n / 640 + rng.uniform(0, 2 * np.pi))
+                              + rng.normal(0, 1e-3, 640)) for _ in range(100)]
+    assert np.mean(readings) == pytest.approx(expected, abs=1.0)
 
 
 def test_block_means_show_a_start_up_tail():
