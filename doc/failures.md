@@ -196,12 +196,14 @@ code table has been read again.
 
 With Hann weights alone, a second harmonic at -70 dBc pulled the fitted tone
 and hid 2.4 to 5.2 dB of itself, so the second and third harmonics are fitted
-alongside and left in the residual. A lone second harmonic is now read 0.8 dB
-low, because a sixth of it lies in bin 1, and a lone third harmonic is read
-in full. One limit remains. With one period the second and third harmonics
-fall in neighbouring bins, and their Hann copies overlap, so the reading
-depends on their phases. Each at -70 dBc, they read 69.7 to 72.8 dB against
-67.0 dB at the four phases of the test, which stays in as a listed miss.
+alongside. Left in the residual, they still misread: with one period they
+fall in neighbouring bins whose Hann copies overlap, so the reading depended
+on their phases, and each at -70 dBc they read 69.7 to 72.8 dB against
+67.0 dB. Their power is now taken from the fit itself, and the noise from
+the Hann spectrum of what remains after the tone, the mean and both
+harmonics. The same case reads 66.6 to 67.9 dB at the 24 phases and start
+states of the ideal-loop test (four of them are in the test), a lone harmonic reads its own power, and a white floor reads 0.4 dB
+low.
 
 The reader also prints the means of the residual over eight blocks of the
 record. A start-up tail shows as a trend in the first blocks, and tells you
