@@ -70,4 +70,9 @@ Xctrln swctrln p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.
 Xrstoutp OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset only, about 8 kohm
 Xrstoutn OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrstoutp
 Xrstcmfb cmfb rstb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only
+
+* Short the first stage in reset. With both inputs on VCMI the open loop
+* amplified its offset, and one mismatch sample held V1 at -0.54 V against the
+* output switches through reset.
+Xrstfirst firstp RST firstn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm against 450 kohm loads
 .ends wavsti_ota1

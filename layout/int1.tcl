@@ -395,7 +395,10 @@ flush_well
 set pitchx [u 12.0]
 set pitchy [u 11.0]
 set channel [expr {[u 6.0]}]
-set order {OUTP - VGP - VGN - OUTN - VSS}
+# Plates that swing with the input or the DAC are kept off the top plates
+# by quiet nets, because a few fF between a CD bottom plate and the other
+# side's CD top plate moved the mean code by 1.3 % of full scale.
+set order {OUTP - VGP - VGN - OUTN - VSS cstopp VCMI cstopn - cdtopp VDD cdtopn VCM CSBOTP VREFP CSBOTN - cdbotp VREFN cdbotn -}
 set height [height $order]
 set rowa [expr {$channel + $height + [u 6.0]}]
 set rowb [expr {$channel - [u 6.0]}]
@@ -505,6 +508,7 @@ mos xrefreshn2 n 0.5 0.15 1 {refreshb RST VSS VSS}
 mos xrstbn n 0.5 0.15 1 {rstb RST VSS VSS}
 mos xoutpn n 1 0.15 1 {swoutp P1 OUTP VSS}
 mos xoutnn n 1 0.15 1 {swoutn P1 OUTN VSS}
+mos xrstfirst n 1 0.15 1 {firstp RST firstn VSS}
 
 # local bias mirror
 mos xrefn n 2 1 1 {refn refn VSS VSS}
