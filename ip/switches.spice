@@ -5,7 +5,10 @@
 * so the oxide sees the bootstrap voltage only. The gate pull-down is cascoded
 * and its middle node is lifted to VDD while on, so no drain-source pair sees
 * more than VDD. A cascode node a threshold below VDD would leave the cascode
-* 2.0 V from drain to source with IN at 1.35 V and a 1.6 V supply.
+* 2.0 V from drain to source with IN at 1.35 V and a 1.6 V supply. The cascode
+* sits in its own p-well in a deep n-well at VDD, with its body on the middle
+* node. On the substrate its body was VDD below its source while on, beyond
+* the models' 1.95 V at a 2.0 V supply.
 .subckt wavsti_swboot IN OUT CK VDD VSS
 
 * make the clock complement
@@ -34,7 +37,7 @@ Xselg sel gate bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 Xinput IN gate bot VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow: it briefly joins IN to the grounded plate at turn-off
 
 * pull the gate down while off, cascoded
-Xoffhi gate VDD mid VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD
+Xoffhi gate VDD mid mid sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD, isolated p-well
 Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ acts after the plate ground, since ckb rises later
 Xmidup mid ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lifts the cascode node to VDD while on
 Xmidcap VSS mid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitor: the clock edges kicked the bare node 0.1 V above VDD

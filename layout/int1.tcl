@@ -176,24 +176,66 @@ set lasttype ""
 set wellbox {}
 set devtop 0
 
+# An NMOS whose body is not VSS sits in its own p-well inside a deep n-well.
+# The p-well lies 0.4 um inside the n-well ring, which covers the deep
+# n-well's edge from 0.4 um outside to 1.03 um inside.
+set isolation [u 1.83]
+
+proc isolated {well} {
+    expr {[string index $well 0] eq "n" && ![string match *VSS $well]}
+}
+
 # one well over each run of PMOS on one body, so that no gap between them
 # falls under the well spacing
 proc flush_well {} {
     global lasttype wellbox
-    if {[string index $lasttype 0] eq "p" && $wellbox ne ""} {
-        rect nwell {*}$wellbox
+    if {$wellbox ne ""} {
+        if {[string index $lasttype 0] eq "p"} {
+            rect nwell {*}$wellbox
+        } elseif {[isolated $lasttype]} {
+            deep_well $wellbox
+        }
     }
     set wellbox {}
 }
 
+# Draw the deep n-well under a box of devices, its n-well ring and one tap
+# of the ring to VDD, and move the cursor past the ring.
+proc deep_well {devices} {
+    global cursor devtop isolation
+    lassign $devices x1 y1 x2 y2
+    set inner [expr {$isolation - [u 0.4]}]
+    set deep [list [expr {$x1 - $inner}] [expr {$y1 - $inner}] [expr {$x2 + $inner}] [expr {$y2 + $inner}]]
+    rect dnwell {*}$deep
+    lassign $deep dx1 dy1 dx2 dy2
+    set out [u 0.4]
+    set in [u 1.03]
+    rect nwell [expr {$dx1 - $out}] [expr {$dy1 - $out}] [expr {$dx1 + $in}] [expr {$dy2 + $out}]
+    rect nwell [expr {$dx2 - $in}] [expr {$dy1 - $out}] [expr {$dx2 + $out}] [expr {$dy2 + $out}]
+    rect nwell [expr {$dx1 - $out}] [expr {$dy1 - $out}] [expr {$dx2 + $out}] [expr {$dy1 + $in}]
+    rect nwell [expr {$dx1 - $out}] [expr {$dy2 - $in}] [expr {$dx2 + $out}] [expr {$dy2 + $out}]
+
+    # tie the ring to VDD at the middle of its right side
+    set tx [expr {$dx2 - [u 0.3]}]
+    set ty [expr {($dy1 + $dy2) / 2}]
+    set h [u 0.205]
+    via nsc $tx [expr {$ty - [u 0.25]}] 0.17 0.41 nsd locali
+    rect locali [expr {$tx - $h}] [expr {$ty - [u 0.25] - $h}] [expr {$tx + $h}] [expr {$ty + [u 0.25] + $h}]
+    via viali $tx [expr {$ty + [u 0.25]}] 0.17 0.41 locali metal1
+    pin VDD m2 $tx [expr {$ty + [u 0.25]}]
+    set cursor [expr {$dx2 + $out}]
+    set devtop [expr {max($devtop, $dy2 + $out)}]
+}
+
 proc advance {outline type body gap} {
-    global cursor lasttype wellbox devtop
+    global cursor lasttype wellbox devtop isolation
     set devtop [expr {max($devtop, [lindex $outline 3])}]
     set well $type$body
     set space [u 0.14]
     if {$lasttype ne $well} {
         flush_well
         set space [expr {$lasttype eq "" ? 0 : [u 1.5]}]
+        if {$lasttype ne "" && [isolated $well]} { set space [expr {$space + $isolation}] }
     }
     set x [expr {$cursor + $space + [u $gap] - [lindex $outline 0]}]
     set cursor [expr {$x + [lindex $outline 2]}]
