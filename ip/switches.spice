@@ -37,7 +37,7 @@ Xselg sel gate bot VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd
 Xinput IN gate bot VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ narrow: it briefly joins IN to the grounded plate at turn-off
 
 * pull the gate down while off, cascoded
-Xoffhi gate VDD mid mid sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cascode, gate at VDD, isolated p-well
+Xoffhi gate VDD mid mid sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ cascode in its own p-well, gate at VDD. 0.8 um: at 1 um, free of body effect, it pulled the bottom plate 3 mV further below ground at turn-off
 Xofflo mid ckb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ acts after the plate ground, since ckb rises later
 Xmidup mid ckb VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lifts the cascode node to VDD while on
 Xmidcap VSS mid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate capacitor: the clock edges kicked the bare node 0.1 V above VDD
