@@ -117,9 +117,9 @@ The project's own rows, from the design review:
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
 | first_codes, first four codes against the sampled sums | 0 | 0 | 0 | 0 | 0 | CI |
-| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 51.7 / 49.5 | 63.9 / 64.8 | 79.1 / 52.6 | 37.9 / 49.7 | CI, unmet |
-| stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.62 / 2.02 | 1.62 / 2.02 | 1.63 / 2.03 | 1.62 / 2.02 | CI, unmet at 2.0 V |
-| ron_boot, bootstrapped switch | <= 1000 ohm | | | 182 | | CI |
+| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 51.7 / 43.3 | 63.9 / 64.7 | 76.5 / 49.2 | 37.7 / 42.3 | signoff sim at commit 4c5c22c, unmet |
+| stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.38 / 1.62 | 1.38 / 1.67 | 1.38 / 1.64 | 1.37 / 1.58 | signoff sim at commit 4c5c22c |
+| ron_boot, bootstrapped switch | <= 1000 ohm | | | 181 | | signoff sim at commit 4c5c22c |
 | ron_boost, boosted NMOS on a mid-rail node | <= 600 ohm | | | 408 | | CI |
 | ron_nmos, plain NMOS near ground | <= 600 ohm | | | 325 | | CI |
 | ron_pmos, lvt PMOS on VREFP | <= 3000 ohm | | | 2021 | | CI |
@@ -154,11 +154,14 @@ times the routed netlist with its parasitics at ss 100 C and -40 C at 1.6 V
 and ff -40 C and 100 C at 1.95 V (`benches/flow/constraint.sdc` says what is
 timed).
 
-Integrator 1 drawn (`signoff/wavsti_int1.toml`, CI, SIGNOFF PASS): int1_settle
-on the drawn block, extracted, reads 0.087 % at slow_hot and 0.164 % at
-slow_cold against 0.5 %. DRC (Magic and the kit's KLayout deck), netgen LVS
-and C-only extraction pass for all five drawn cells (wavsti_int1, wavsti_ota1, wavsti_int1_array, wavsti_swboot and
-wavsti_boost). Its layout is `doc/int1_layout.png` and the datasheet's Layout
+Integrator 1 drawn (`signoff/wavsti_int1.toml`, SIGNOFF PASS at commit
+4c5c22c): int1_settle on the drawn block, extracted, reads 0.094 % at
+slow_hot and 0.206 % at slow_cold against 0.5 % (0.087 and 0.164 % in CI,
+before the bootstrap cascode had its own p-well). The rise lies in the
+bench's slow reference run, not in the circuit (see `doc/failures.md`). DRC
+(Magic and the kit's KLayout deck), netgen LVS and C-only extraction pass for
+all five drawn cells (wavsti_int1, wavsti_ota1, wavsti_int1_array,
+wavsti_swboot and wavsti_boost). Its layout is `doc/int1_layout.png` and the datasheet's Layout
 section.
 
 Planted faults, each a patch that signoff applies to a copy (CI):

@@ -119,7 +119,7 @@ cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 | `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 109 030 |
 | `wavsti_ota1` | OTA1 | 25 710 |
 | `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 20 748 |
-| `wavsti_swboot` | bootstrapped input switch, placed twice | 1 478 |
+| `wavsti_swboot` | bootstrapped input switch, placed twice | 1 647 |
 | `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 415 |
 
 Each leaf is one row of devices under a channel of metal3 tracks, one net a
@@ -128,6 +128,9 @@ on metal2 and MIM plates reach it on metal4, so wires of two nets cross only
 on different layers. Wide transistors are split into single fingers of 8 to
 12 um, which LVS merges again. The switch cells follow `ip/switches.spice`
 device by device, and are compared with it less its estimated plate loads.
+The bootstrap's gate cascode, whose body is on the cascode node, is drawn in
+its own p-well inside a deep n-well, and the n-well ring over the deep
+n-well's edge is tied to VDD.
 
 In OTA1 the input pair is interleaved ABBA twice about the mirror diode, the
 tail is split into two groups of four on either side of it, and the fixed and
@@ -182,6 +185,10 @@ the extracted netlists, at commit 7f2abdf.
 | pm1_p2, P2 | pm1, `signoff/wavsti.toml` | 85.1 deg | 85.9 deg | 86.5 deg | 84.8 deg |
 | crossover in P2 | pm1, `signoff/wavsti.toml` | 21.0 MHz | 15.3 MHz | 16.2 MHz | 30.2 MHz |
 | headroom_ota1 | pm1, `signoff/wavsti.toml` | 0.400 V | 0.262 V | 0.156 V | 0.498 V |
+
+At commit 4c5c22c, with the bootstrap cascode in its own p-well, int1_settle
+reads 0.094 % at slow_hot and 0.206 % at slow_cold. The run at the real clock
+is unchanged, and the rise comes from the reference run's time step.
 
 ## Performance
 

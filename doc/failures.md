@@ -299,15 +299,44 @@ capacitor shared its charge with about 60 fF on the gate at a full gate load
 and kept only 1.40 V across it. It is now 525 fF, and the switch reads
 558 ohm (407 ohm at slow_cold).
 
-**Still open: kicks on the slow clock copy and the bootstrap cascode node.**
-The slow-falling clock copy is held by a weak device, and the falling clock
-kicks it up to 79 mV below ground through the inverter's own capacitance.
-stress_supply reads 52 mV at typ, 65 mV at slow_hot, 79 mV at slow_cold and
-50 mV at fast_cold against 50 mV (the worse of 1.6 and 2.0 V at each corner).
-At slow_hot and 2.0 V the worst device is instead a boosted bottom-plate
-switch of integrator 2 at the start of P2, while its plate still holds V1.
-The bootstrapped switch's cascode node sits at VDD, so stress_vbs reads 2.02
-to 2.03 V against 1.95 V at a 2.0 V supply.
+**Bootstrap cascode body beyond the model range.** stress_vbs read 2.02 to
+2.03 V at a 2.0 V supply at every corner, against the models' 1.95 V. The
+gate pull-down cascode (Xoffhi) had its body on VSS, while its source, the
+cascode node, is lifted to VDD as long as the switch is on. The cascode now
+sits in its own p-well inside a deep n-well, with the p-well on the cascode
+node and the deep n-well on VDD, so its Vbs stays near zero. `layout/int1.tcl`
+draws every NMOS whose body is not VSS in this way. The p-well lies 0.4 um
+inside an n-well ring that covers the deep n-well's edge from 0.4 um outside
+to 1.03 um inside, and one n-tap ties the ring to VDD. Both junctions of the
+well see at most VDD. `wavsti_swboot` grows from 1 478 to 1 647 um2, and
+`signoff run signoff/wavsti_int1.toml` passes DRC, LVS and extraction at
+commit 4c5c22c. stress_vbs now reads at most 1.67 V, on the booster's
+cascode at slow_hot and 2.0 V.
+
+**Isolated cascode pulled the bottom plate further below ground.** The first
+isolated cascode kept its 1 um width. Without body effect it discharged the
+gate sooner at turn-off, and the bottom plate dipped 3 mV further below
+ground. At 2.0 V stress_supply rose from 49.7 to 52.2 mV at fast_cold and
+from 49.5 to 53.2 mV at typ. At 0.8 um the gate falls about as fast as with
+the old device (20 ps later at fast_cold), and the 2.0 V figures drop to
+42.3 mV at fast_cold, 43.3 mV at typ and 49.2 mV at slow_cold.
+
+**int1_settle moved with the isolated cascode.** With the new switch cells
+drawn, int1_settle at slow_cold rose from 0.164 to 0.206 % (commit 4c5c22c).
+V1 of the run at the real clock stayed within 2 uV at every window end, and
+only the reference run with ten-times-longer windows moved, by 0.06 mV. That
+run is not converged at its 2 ns largest step. At 1 ns the reference runs of
+the old and the new cells agree within 7 uV, and int1_settle reads 0.027 and
+0.031 %. The bench still uses 2 ns, so its figure carries this error of the
+reference run.
+
+**Still open: kicks on the slow clock copy.** The slow-falling clock copy is
+held by a weak device, and the falling clock kicks it up to 77 mV below
+ground through the inverter's own capacitance. stress_supply reads 52 mV at
+typ, 65 mV at slow_hot and 76 mV at slow_cold against 50 mV (the worse of 1.6
+and 2.0 V at each corner), and 42 mV at fast_cold. At slow_hot and 2.0 V the
+worst device is instead a boosted bottom-plate switch of integrator 2 at the
+start of P2, while its plate still holds V1.
 
 Three changes were tried on the kick, with the 0.42 um lower pull-down: a gate
 capacitor on the slow copy (the booster's cascode then saw 1.77 V at
