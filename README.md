@@ -107,7 +107,7 @@ they list is a parent of the drawn cells.
 | idd, supply current | <= 0.8 mA | 0.434 | | | | CI |
 | pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 82.4 | 83.6 | 86.5 | 81.7 | CI, extracted |
 | pm2, integrator 2 (lower of P1 and P2) | >= 55 deg | 88.5 | 88.3 | 89.8 | 88.3 | CI |
-| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.101 | 0.170 | | CI, extracted |
+| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.090 | 0.181 | | signoff sim at commit 3f24f8c, extracted |
 | cmp_offset, sigma of 30 samples | <= 5 mV | 1.91 | | | | CI |
 | startup_iref | >= 2 uA | 10.5 | 10.2 | 7.9 | 11.4 | CI |
 | startup_time | <= 20 us | 4.36 | 4.37 | 4.49 | 4.45 | CI |
