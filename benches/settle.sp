@@ -97,7 +97,9 @@ option method=gear
 
 * Run at the real tick, then with every window ten times longer. The tight
 * tolerance is needed because the long run's large steps otherwise lose about
-* 0.3 fC of charge at the input transfer, a quarter of the error budget.
+* 0.3 fC of charge at the input transfer, a quarter of the error budget. The
+* long run's step is held to 1 ns, because at 2 ns its V1 moved by 0.06 mV
+* with a change of the switch cells that moved the short run by 2 uV.
 option reltol=1e-5
 tran 0.1n 8.25u 0 0.5n
 let v1 = v(outp) - v(outn)
@@ -116,7 +118,7 @@ echo "edge_v_per_us = $&slew"
 
 alterparam scale=10
 reset
-tran 0.5n 64.5u 0 2n
+tran 0.5n 64.5u 0 1n
 let v1 = v(outp) - v(outn)
 let vcmout = (v(outp) + v(outn))/2
 wrdata settle_long.txt v1 vcmout
