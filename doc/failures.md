@@ -121,6 +121,16 @@ stab_o1 rose from 0.205 to 0.218 V at slow_hot, but the crossing at ff,
 125 C and 1.6 V still reads 0.198 V, because V1 peaks at 1.13 V differential
 right after the input transfer (listed under crossings in `signoff/pending`).
 
+**V1 held at -0.54 V through reset in a mismatch sample.** In the fourth
+mismatch sample at slow_cold, V1 sat at -0.54 V from power-up to the end of
+reset, the first code was 2 against 0.8 of full scale, and the loop took five
+codes of 7 to recover. On the way V1 reached 1.52 V differential and stab_o1
+read 0.028 V. In reset both virtual grounds sit on VCMI, so OTA1 ran open loop
+and its offset drove the outputs against their reset switches (about 8 kohm
+to VCM at slow_cold). The first stage's outputs are now shorted in reset, which
+takes its gain away. Over five mismatch samples at slow_cold V1 stays within
+32 mV through reset.
+
 ## Sine run
 
 **SNDR of 62.5 dB against 72 dB.** The first sine run at typ (one tone period,
@@ -240,6 +250,19 @@ Servos through 100 Gohm lost the operating point to junction leakage at
 channels now give both halves the same neighbours (see above), and pm1 reads
 on the extracted block at 1 Gohm.
 
+**Mean code 1.3 % of full scale high with integrator 1 extracted.** The
+first dc run with the drawn integrator read func_dc 1.29 % at typ, where the
+schematic read 0.045 %. The channel of the capacitor array put the tracks of
+one side's CD bottom plate and the other side's CD top plate side by side:
+10.0 fF from cdbotp to cdtopn against 0.35 fF for the mirror pair, and
+10.8 fF from csbotn to cdtopp. Each DAC pulse then put 7 % of a unit into
+the wrong virtual ground, and the DAC read 3 % weak against the input. The
+channel now takes the top plates first, then the bottom plates, with a quiet
+net (VSS, VCMI, VDD, VCM, VREFP or VREFN) or an empty track between any two
+of them. The cross couplings are 0.1 to 2.6 fF, apart from 5.1 fF from
+csbotp to cdtopn where the lower row's CD unit meets a CS unit, and the dc
+run at typ reads 0.045 % again (integrator 1 extracted, the rest schematic).
+
 ## Switch cells and OTA2 under device stress and the power-up sequence
 
 All figures in this section are from the schematic, with `signoff sim` on the
@@ -329,8 +352,7 @@ V1 of the run at the real clock stayed within 2 uV at every window end, and
 only the reference run with ten-times-longer windows moved, by 0.06 mV. That
 run is not converged at its 2 ns largest step. At 1 ns the reference runs of
 the old and the new cells agree within 7 uV, and int1_settle reads 0.027 and
-0.031 %. The bench still uses 2 ns, so its figure carries this error of the
-reference run.
+0.031 %. The reference run's largest step is now 1 ns.
 
 **Still open: kicks on the slow clock copy.** The slow-falling clock copy is
 held by a weak device, and the falling clock kicks it up to 77 mV below
