@@ -153,7 +153,7 @@ the circuit, the decks and the measurements.
      - At 2.0 V OTA2's CMFB switches saw 2.14 V from gate to channel through P2 (fast_cold), and the gate booster's pull-down cascode 2.11 V from drain to source for 20 to 40 ps at turn-off (ss, -40 C, 2.0 V).
      - serious
      - Every OTA2 switch that is not on VCM is a transmission gate, and OTA2 has no booster left. The gate booster's cascode node is held by an NMOS follower, its plate is grounded by a slow-falling copy of the clock, and its capacitor is 525 fF. The cascode now sees 1.63 V at slow_cold and 1.68 V at ss, -40 C, 2.0 V, and OTA2's switches at most 1.68 V.
-     - Rows stress_supply and stress_vbs (``stress`` at every corner, at 1.6 and 2.0 V). Both are still missed, by a clock kick of up to 79 mV below ground and by the bootstrap's cascode node at VDD (2.03 V of Vbs at 2.0 V), and stand in ``signoff/pending``.
+     - Rows stress_supply and stress_vbs (``stress`` at every corner, at 1.6 and 2.0 V). The bootstrap's gate cascode now sits in its own p-well in a deep n-well with its body on its source, and stress_vbs reads at most 1.67 V. stress_supply is still missed, by a clock kick of up to 77 mV below ground, and stands in ``signoff/pending`` after three recorded attempts.
    * - D5
      - pm1 and settle fed PB from an ideal 10 uA source, while the bias block gives 7.9 uA at slow_cold and about 12 % more than nominal at fast_cold.
      - minor
