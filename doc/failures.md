@@ -354,6 +354,14 @@ run is not converged at its 2 ns largest step. At 1 ns the reference runs of
 the old and the new cells agree within 7 uV, and int1_settle reads 0.027 and
 0.031 %. The reference run's largest step is now 1 ns.
 
+**Boosted switch at 611 ohm at ss, 125 C, 1.6 V with low capacitance.** The
+crossing of slow transistors with fast passives leaves the 525 fF booster
+capacitor about 10 % smaller, and ron_boost reads 611 ohm against 600 ohm
+(560 ohm at the slow_hot corner with high capacitance). A 660 fF capacitor
+(18 by 18 um) brought it to 562 ohm, but the higher boost raised
+stress_supply at slow_hot and 2.0 V from 64.7 to 76.3 mV on integrator 2's
+bottom-plate switch, so it was not kept and the crossing is listed.
+
 **Still open: kicks on the slow clock copy.** The slow-falling clock copy is
 held by a weak device, and the falling clock kicks it up to 77 mV below
 ground through the inverter's own capacitance. stress_supply reads 52 mV at
