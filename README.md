@@ -13,7 +13,8 @@ Every block is a hand-written SPICE subcircuit on the kit's devices, and the
 conversion control is synthesisable SystemVerilog that runs inside the
 transistor decks through ngspice's d_cosim with Verilator. Integrator 1 is
 drawn in Magic from the kit's device generators, checked for DRC and LVS,
-and its extracted netlist is simulated by its own benches. The model and the
+and its extracted netlist is simulated by its own benches and by the whole
+modulator's dc runs. The model and the
 open items are listed in `signoff/pending`.
 
 ## Block diagram
@@ -91,23 +92,22 @@ slow_cold 1.6 V, 1.6 V and 0.58 V, where a charged booster holds about 1.6 V).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an
-empty HOME at commit 778f826 (CI in the tables), except where another run is
-named. pm1, pm1_p2 and settle1 simulate integrator 1, its OTA1 leaf and its
-array leaf from the netlists that `signoff extract` writes from the drawn
-layout (extracted). Every other figure is from the schematic, and the dc runs
-simulate integrator 1 from its schematic too, because the modulator cell that
-they list is a parent of the drawn cells.
+empty HOME at commit 4573758 (CI in the tables), except where another run is
+named. pm1, pm1_p2, settle1 and the dc rows (func_dc, stab_o1, stab_o2, idd,
+first_codes) simulate integrator 1, its OTA1 leaf and its array leaf from the
+netlists that `signoff extract` writes from the drawn layout (extracted); the
+other blocks in them, and every other figure, are from the schematic.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
 | func_typ, SNDR of the sine run | >= 72 dB | 86.8 | | 95.0 | | make sine at commit e861359, schematic |
-| func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI |
-| stab_o1, V1 distance to a rail from t = 0 | >= 0.2 V | | 0.237 | 0.225 | | CI |
-| stab_o2, V2 distance to a rail from t = 0 | >= 0.2 V | | 0.591 | 0.537 | | CI |
-| idd, supply current | <= 0.8 mA | 0.434 | | | | CI |
-| pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 82.4 | 83.6 | 86.5 | 81.7 | CI, extracted |
+| func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI, extracted |
+| stab_o1, V1 distance to a rail from t = 0 | >= 0.2 V | | 0.268 | 0.251 | | CI, extracted |
+| stab_o2, V2 distance to a rail from t = 0 | >= 0.2 V | | 0.589 | 0.528 | | CI, extracted |
+| idd, supply current | <= 0.8 mA | 0.435 | | | | CI, extracted |
+| pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 82.1 | 83.4 | 86.3 | 81.4 | CI, extracted |
 | pm2, integrator 2 (lower of P1 and P2) | >= 55 deg | 88.5 | 88.3 | 89.8 | 88.3 | CI |
-| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.090 | 0.181 | | signoff sim at commit 3f24f8c, extracted |
+| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.162 | 0.110 | | CI, extracted |
 | cmp_offset, sigma of 30 samples | <= 5 mV | 1.91 | | | | CI |
 | startup_iref | >= 2 uA | 10.5 | 10.2 | 7.9 | 11.4 | CI |
 | startup_time | <= 20 us | 4.36 | 4.37 | 4.49 | 4.45 | CI |
@@ -116,17 +116,17 @@ The project's own rows, from the design review:
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
-| first_codes, first four codes against the sampled sums | 0 | 0 | 0 | 0 | 0 | CI |
-| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 51.7 / 43.3 | 63.9 / 64.7 | 76.5 / 49.2 | 37.7 / 42.3 | signoff sim at commit 4c5c22c, unmet |
-| stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.38 / 1.62 | 1.38 / 1.67 | 1.38 / 1.64 | 1.37 / 1.58 | signoff sim at commit 4c5c22c |
-| ron_boot, bootstrapped switch | <= 1000 ohm | | | 181 | | signoff sim at commit 4c5c22c |
+| first_codes, first four codes against the sampled sums | 0 | 0 | 0 | 0 | 0 | CI, extracted |
+| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 51.7 / 43.3 | 63.9 / 64.7 | 76.5 / 49.2 | 37.7 / 42.3 | CI, unmet |
+| stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.38 / 1.62 | 1.38 / 1.67 | 1.38 / 1.64 | 1.37 / 1.58 | CI |
+| ron_boot, bootstrapped switch | <= 1000 ohm | | | 181 | | CI |
 | ron_boost, boosted NMOS on a mid-rail node | <= 600 ohm | | | 408 | | CI |
 | ron_nmos, plain NMOS near ground | <= 600 ohm | | | 325 | | CI |
 | ron_pmos, lvt PMOS on VREFP | <= 3000 ohm | | | 2021 | | CI |
 | headroom_ota1, Vds beyond saturation | >= 0.1 V | | | 0.156 | | CI, extracted |
 | headroom_ota2 | >= 0.1 V | | | 0.246 | | CI |
 | headroom_bias | >= 0.1 V | | | 0.478 | | CI |
-| pm1_p2, integrator 1 in P2 | >= 70 deg | 85.1 | 85.9 | 86.5 | 84.8 | CI, extracted |
+| pm1_p2, integrator 1 in P2 | >= 70 deg | 85.0 | 85.8 | 86.3 | 84.6 | CI, extracted |
 | valid_stuck, precharges without VALID falling | 0 | 0 | 0 | 0 | 0 | CI |
 | valid_early, VALID ahead of the decision | 0 | 0 | 0 | 0 | 0 | CI |
 | cmp_decide, clock to VALID at 1 mV | <= 30 ns | 2.98 | 3.93 | 4.48 | 2.51 | CI |
@@ -154,11 +154,9 @@ times the routed netlist with its parasitics at ss 100 C and -40 C at 1.6 V
 and ff -40 C and 100 C at 1.95 V (`benches/flow/constraint.sdc` says what is
 timed).
 
-Integrator 1 drawn (`signoff/wavsti_int1.toml`, SIGNOFF PASS at commit
-4c5c22c): int1_settle on the drawn block, extracted, reads 0.094 % at
-slow_hot and 0.206 % at slow_cold against 0.5 % (0.087 and 0.164 % in CI,
-before the bootstrap cascode had its own p-well). The rise lies in the
-bench's slow reference run, not in the circuit (see `doc/failures.md`). DRC
+Integrator 1 drawn (`signoff/wavsti_int1.toml`, SIGNOFF PASS in CI):
+int1_settle on the drawn block, extracted, reads 0.186 % at slow_hot and
+0.125 % at slow_cold against 0.5 %. DRC
 (Magic and the kit's KLayout deck), netgen LVS and C-only extraction pass for
 all five drawn cells (wavsti_int1, wavsti_ota1, wavsti_int1_array,
 wavsti_swboot and wavsti_boost). Its layout is `doc/int1_layout.png` and the datasheet's Layout
@@ -176,30 +174,33 @@ Runs outside CI:
 
 | run | commit | figures |
 |---|---|---|
-| sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz, residual block means within 2.7e-3 of full scale, `doc/typ_spectrum.png` |
-| sine run at slow_cold, schematic (make corners) | e861359 | 95.0 dB; slow_hot and fast_cold were stopped at 128 and 96 conversions to free cores for the typ run, see `signoff/pending` |
-| make mismatch at typ, five samples, schematic | 8e75251 | func_dc 0.045 to 0.40 %, stab_o2 0.47 to 0.52 V, stab_o1 0.188 to 0.267 V (one sample below 0.2 V) |
+| sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz, residual block means within 2.7e-3 of full scale |
+| sine run at slow_cold, schematic (make corners) | e861359 | 95.0 dB |
+| SINE_TYP_ROW
+| SINE_SLOW_HOT_ROW
+| sine run at fast_cold, schematic | 4b1b124 | stopped at 160 of about 710 conversions after 57 minutes, no figure (see `signoff/pending`) |
+| make mismatch at typ, five samples, integrator 1 extracted | b239864 | func_dc 0.045 to 0.49 %, stab_o1 0.265 to 0.303 V, stab_o2 0.46 to 0.53 V, first_codes 0 |
+| make mismatch at slow_cold, five samples, integrator 1 extracted | b239864 | func_dc 0.045 to 0.27 %, stab_o1 0.225 to 0.264 V, stab_o2 0.48 to 0.52 V, first_codes 0 |
 | make accuracy, 16 conversions at typ, schematic | e47006e | V1 increment error 8.8 uV rms, 15.3 uV at most, codes identical |
-| dc at ff, 125 C, 1.6 V, high RC (crossing) | e47006e | stab_o1 0.210 V, first_codes 0, func_dc 0.045 % |
+| dc at ff, 125 C, 1.6 V, high RC (crossing), schematic | e47006e | stab_o1 0.210 V, first_codes 0, func_dc 0.045 % |
+| every block bench at the four crossings, pm1 and settle extracted | 14b8070 | every row met except ron_boost, 611 ohm at ss, 125 C, 1.6 V, low RC against 600 ohm (listed); settle1 0.371 % at worst (ff, 125 C, 1.6 V), pm1 79.4 deg at worst |
 
-The sine run predates the last changes to the switch cells (commits 3ca6824
-and 8e75251) and the drawn integrator's extracted netlists. The model rows,
-the logic's current and the open items are in `signoff/pending`.
+The sine runs predate the drawn integrator in the modulator's decks, the
+isolated bootstrap cascode and the reset short of OTA1's first stage. The
+model rows, the logic's current and the open items are in `signoff/pending`.
 
 ## Run times
 
 The whole modulator has about 700 transistors and, with device bypass off,
 takes 12 to 20 s of one core for each sample, so its benches dominate. The
-64-sample dc run takes about 17 minutes of one core at typ. The CI run at commit 778f826 on
-8 cores took 41 minutes of wall time and 154 minutes of CPU (153 user, 0.6
-system): `signoff run signoff/wavsti.toml` took 37 minutes, most of it the
-four dc runs in parallel, and `signoff run signoff/wavsti_int1.toml` with
-DRC, LVS, extraction and int1_settle about 3 minutes. A second run at
-commit d25051f, which holds the final open items, took 34 minutes of wall
-time and 136 minutes of CPU and ended SIGNOFF OPEN for `signoff/wavsti.toml`
-and SIGNOFF PASS for `signoff/wavsti_int1.toml`; its figures equal the first
-run's. On two cores the four
-dc runs alone would take about 45 minutes by estimate (not run).
+64-sample dc run takes about 17 minutes of one core at typ on a quiet machine. The CI run at commit 4573758 on 8 cores, with two sine runs
+sharing the machine, took 36 minutes of wall time (2134 s) and 148 minutes of
+CPU (147 user, 1 system) and ended SIGNOFF OPEN for `signoff/wavsti.toml`
+and SIGNOFF PASS for `signoff/wavsti_int1.toml`. Most of it is the four dc
+runs in parallel, which took 22 to 26 minutes each with integrator 1
+extracted. On
+two cores the four dc runs alone would take about an hour by estimate (not
+run).
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
 four charge samples, two start-up samples, 64 settling samples and 640

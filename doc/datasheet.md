@@ -9,8 +9,9 @@ code sets how many of those pulses push positive charge ("A 1.1 V 81.8 dB
 Delta-Sigma ADC", Choi and Ahn, sections 2 and 3). Every level is made by the
 same capacitor, so the feedback is linear without dynamic element matching.
 
-Every figure below comes from the schematic (no layout is drawn yet) and
-names the run that made it.
+Every figure below names the run that made it and says whether integrator 1
+was simulated from its schematic or from its drawn and extracted layout. The
+other blocks are simulated from their schematics.
 
 ## Loop
 
@@ -110,8 +111,9 @@ Integrator 1 is drawn; the other blocks are simulated from their schematics.
 generators and joins them with straight wires, and writes every cell into
 `build/layout/wavsti_int1.gds`. `make netlists` extracts them (capacitance
 only), and `signoff/wavsti.toml` simulates the extracted OTA1, array and
-integrator in pm1 and settle. The dc run lists the modulator cell above them
-and still simulates integrator 1 from its schematic. `doc/int1_layout.png` shows the top
+integrator in pm1, settle and the dc runs. The modulator's own level is not a
+listed cell: the dc deck includes it, so that each block below it comes in
+as listed, integrator 1 as extracted. `doc/int1_layout.png` shows the top
 cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
@@ -140,7 +142,11 @@ shares its centroid along the row. The pair's drains take the stripe away
 from its gate's wire. In each channel the virtual grounds lie next to each
 other and to the output that their CF faces, one empty track apart, and the
 spines of these four nets stand together, apart from the rest, so that both
-halves couple alike.
+halves couple alike. In the array's channel the top plates of CS and CD
+come first and their bottom plates after them, and a quiet net (VSS, VCMI,
+VDD, VCM, VREFP or VREFN) or an empty track lies between any two plates, so
+that a plate that swings with the input or the DAC couples a few fF at most
+into a top plate.
 
 ### Capacitor array
 
