@@ -181,20 +181,18 @@ All five cells pass the kit's KLayout DRC deck and Magic's full rules with no
 error, and netgen LVS matches each of them; the planted crossing of the
 virtual grounds at OTA1's inputs (`tests/faults/int1_crossed_inputs.patch`)
 fails LVS of the top cell. Areas are the bounding boxes that LVS reports.
-The figures below come from `signoff sim` of each bench at each corner, on
-the extracted netlists, at commit 7f2abdf.
+The figures below come from the CI run at commit 4573758, on the extracted
+netlists.
 
 | figure | bench, configuration | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| int1_settle, worst of the seven DAC steps | settle, `signoff/wavsti_int1.toml` | | 0.087 % | 0.164 % | |
-| pm1, lower of P1 and P2 | pm1, `signoff/wavsti.toml` | 82.4 deg | 83.6 deg | 86.5 deg | 81.7 deg |
-| pm1_p2, P2 | pm1, `signoff/wavsti.toml` | 85.1 deg | 85.9 deg | 86.5 deg | 84.8 deg |
-| crossover in P2 | pm1, `signoff/wavsti.toml` | 21.0 MHz | 15.3 MHz | 16.2 MHz | 30.2 MHz |
+| int1_settle, worst of the seven DAC steps | settle, `signoff/wavsti_int1.toml` | | 0.186 % | 0.125 % | |
+| pm1, lower of P1 and P2 | pm1, `signoff/wavsti.toml` | 82.1 deg | 83.4 deg | 86.3 deg | 81.4 deg |
+| pm1_p2, P2 | pm1, `signoff/wavsti.toml` | 85.0 deg | 85.8 deg | 86.3 deg | 84.6 deg |
+| crossover in P2 | pm1, `signoff/wavsti.toml` | 21.0 MHz | 15.3 MHz | 16.2 MHz | 30.3 MHz |
 | headroom_ota1 | pm1, `signoff/wavsti.toml` | 0.400 V | 0.262 V | 0.156 V | 0.498 V |
-
-At commit 4c5c22c, with the bootstrap cascode in its own p-well, int1_settle
-reads 0.094 % at slow_hot and 0.206 % at slow_cold. The run at the real clock
-is unchanged, and the rise comes from the reference run's time step.
+| func_dc, mean error at 0.8 FS | dc, `signoff/wavsti.toml` | 0.045 % | 0.045 % | 0.045 % | 0.045 % |
+| stab_o1, V1 distance to a rail | dc, `signoff/wavsti.toml` | | 0.268 V | 0.251 V | |
 
 ## Performance
 
