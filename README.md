@@ -100,7 +100,7 @@ other blocks in them, and every other figure, are from the schematic.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
-| func_typ, SNDR of the sine run | >= 72 dB | 86.8 | | 95.0 | | make sine at commit e861359, schematic |
+| func_typ, SNDR of the sine run | >= 72 dB | 95.3 | 92.9 | 95.0 | | make sine at commit 4b1b124 (typ, slow_hot) and e861359 (slow_cold), schematic |
 | func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI, extracted |
 | stab_o1, V1 distance to a rail from t = 0 | >= 0.2 V | | 0.268 | 0.251 | | CI, extracted |
 | stab_o2, V2 distance to a rail from t = 0 | >= 0.2 V | | 0.589 | 0.528 | | CI, extracted |
@@ -174,10 +174,10 @@ Runs outside CI:
 
 | run | commit | figures |
 |---|---|---|
-| sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz, residual block means within 2.7e-3 of full scale |
+| sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz (before the switch cells of 3ca6824 and 8e75251) |
 | sine run at slow_cold, schematic (make corners) | e861359 | 95.0 dB |
-| SINE_TYP_ROW
-| SINE_SLOW_HOT_ROW
+| sine run at typ, schematic | 4b1b124 | 95.3 dB over 5 kHz, residual block means within 2.4e-3 of full scale, `doc/typ_spectrum.png` |
+| sine run at slow_hot, schematic | 4b1b124 | 92.9 dB, residual block means within 2.0e-3 of full scale |
 | sine run at fast_cold, schematic | 4b1b124 | stopped at 160 of about 710 conversions after 57 minutes, no figure (see `signoff/pending`) |
 | make mismatch at typ, five samples, integrator 1 extracted | b239864 | func_dc 0.045 to 0.49 %, stab_o1 0.265 to 0.303 V, stab_o2 0.46 to 0.53 V, first_codes 0 |
 | make mismatch at slow_cold, five samples, integrator 1 extracted | b239864 | func_dc 0.045 to 0.27 %, stab_o1 0.225 to 0.264 V, stab_o2 0.48 to 0.52 V, first_codes 0 |
@@ -186,7 +186,10 @@ Runs outside CI:
 | every block bench at the four crossings, pm1 and settle extracted | 14b8070 | every row met except ron_boost, 611 ohm at ss, 125 C, 1.6 V, low RC against 600 ohm (listed); settle1 0.371 % at worst (ff, 125 C, 1.6 V), pm1 79.4 deg at worst |
 
 The sine runs predate the drawn integrator in the modulator's decks, the
-isolated bootstrap cascode and the reset short of OTA1's first stage. The
+isolated bootstrap cascode and the reset short of OTA1's first stage. Their
+code streams were read with the reader of commit e926190, which fits the
+second and third harmonics (the run's own copy of the older reader gave
+96.3 dB at typ and 92.1 dB at slow_hot). The
 model rows, the logic's current and the open items are in `signoff/pending`.
 
 ## Run times
@@ -204,7 +207,7 @@ run).
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
 four charge samples, two start-up samples, 64 settling samples and 640
-samples read, 1131 us of simulated time. At typ it took 3 h 14 min of wall
+samples read, 1131 us of simulated time. At typ it took 3 h 21 min of wall
 time on one core with other runs on the machine. It prints its progress every
 32 conversions.
 
