@@ -438,7 +438,7 @@ set pitchx [u 12.0]
 set pitchy [u 11.0]
 set channel [expr {[u 6.0]}]
 # Plates that swing with the input or the DAC are kept off the top plates
-# by quiet nets, because a few fF between a CD bottom plate and the other
+# by quiet nets, because 10 fF between a CD bottom plate and the other
 # side's CD top plate moved the mean code by 1.3 % of full scale.
 set order {OUTP - VGP - VGN - OUTN - VSS cstopp VCMI cstopn - cdtopp VDD cdtopn VCM CSBOTP VREFP CSBOTN - cdbotp VREFN cdbotn -}
 set height [height $order]

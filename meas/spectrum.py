@@ -15,6 +15,7 @@ TONE = 1e3
 BAND = 5e3
 SETTLING = 64
 BLOCKS = 8
+HARMONICS = (2, 3)
 
 
 def hann(count):
@@ -69,9 +70,6 @@ def sndr(samples, sample_rate=SAMPLE_RATE, tone=TONE, band=BAND):
     return 10 * np.log10(signal / noise)
 
 
-HARMONICS = (2, 3)
-
-
 def fit_tone(samples, periods=1):
     """Fit of the mean, the tone and its second and third harmonics to a record.
 
@@ -109,7 +107,7 @@ def single_period_sndr(samples, sample_rate=SAMPLE_RATE, band=BAND):
     count = len(samples)
     top = int(np.floor(band * count / sample_rate))
     if top < max(HARMONICS):
-        raise ValueError("the band holds no bin outside the signal")
+        raise ValueError("the band does not reach the fitted harmonics")
     signal, distortion, residual, harmonics = fit_tone(samples)
     power = spectrum(residual - harmonics)
     noise = 2 * power[2:top + 1].sum() / (count * np.sum(hann(count) ** 2))
