@@ -10,7 +10,7 @@ RUNS     := build/signoff/wavsti.sim
 CORNERS  := slow_hot slow_cold fast_cold
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout netlists test typ sine logic flow corners mismatch accuracy lint clean
+.PHONY: all cosim layout netlists test typ sine logic flow corners mismatch model accuracy lint clean
 
 all: cosim
 
@@ -70,6 +70,13 @@ sine: cosim
 # DC run over fixed-seed mismatch samples at typical and slow_cold
 mismatch: cosim
 	signoff sim $(CONFIG) dc --corner typ,slow_cold --samples 5
+
+# Converter model at typical, with the datasheet's plots of it
+MODEL := build/model/spec/model/typ
+
+model: netlists
+	signoff sim $(CONFIG) model --corner typ --out build/model
+	cp $(MODEL)/model_spectrum.png $(MODEL)/model_sndr_level.png doc/
 
 clean:
 	rm -rf build

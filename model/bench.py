@@ -3,8 +3,8 @@
 import argparse
 import json
 import os
+import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -34,6 +34,13 @@ def block_parameters(header, cells, folder, blocks_file):
             raise build.BlockError(f"{path}: {error}") from None
     from model import blocks
     return blocks.parameters(header, cells, folder)
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulations it ran."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def amplitude(dbfs):
@@ -102,7 +109,6 @@ def main(argv=None):
     parser.add_argument("--blocks", help="results of the block runs (JSON) in place of running them")
     parser.add_argument("--length", type=int, default=spectrum.LENGTH, help="record length")
     args = parser.parse_args(argv)
-    started = time.process_time()
 
     header = environment("SIGNOFF_HEADER")
     cells = environment("SIGNOFF_NETLIST")
@@ -153,7 +159,7 @@ def main(argv=None):
     print(f"sfdr_db = {figures[0][1]:.2f}")
     print(f"dr_db = {spectrum.dynamic_range(sweep_levels, sweep):.2f}")
     print(f"ota1_vground_noise_uv = {in_band_uv(freq1, density1):.2f}")
-    print(f"cpu_s = {time.process_time() - started:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 
 

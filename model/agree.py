@@ -1,0 +1,84 @@
+"""WAVSTI model against the transistors on one DC input"""
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from meas import codes as codestream
+from model import bench, build, decks, loop, mim, netlist, spice
+
+DECK = decks.ROOT / "benches" / "agree.sp"
+INPUT_V = 0.37
+CYCLES = 64
+FULL_SCALE = 2.0
+PROGRESS_S = 120
+
+
+def transistor_codes(header, cells, folder):
+    """Codes of the transistor run, one per conversion from the first."""
+    folder = Path(folder) / "transistors"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "agree.sp").write_text(decks.prepare(DECK, header, cells))
+    started = time.monotonic()
+    with open(folder / "agree.log", "w") as log:
+        run = subprocess.Popen(["ngspice", "-b", "agree.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        while run.poll() is None:
+            time.sleep(5)
+            elapsed = time.monotonic() - started
+            if elapsed // PROGRESS_S != (elapsed - 5) // PROGRESS_S:
+                print(f"transistor run: {elapsed / 60:.0f} min", flush=True)
+    text = (folder / "agree.log").read_text()
+    if run.returncode != 0 or spice.ERRORS.search(text):
+        tail = "\n".join(text.splitlines()[-15:])
+        raise RuntimeError(f"the transistor run failed (exit {run.returncode}):\n{tail}")
+    stream, _ = codestream.read(folder / "agree_logic.txt")
+
+    # the code at the first P1 edge is the reset value, before any conversion
+    return stream[1:]
+
+
+def mean_level(codes, cycles=CYCLES):
+    codes = np.asarray(codes)
+    if len(codes) < cycles:
+        raise ValueError(f"{len(codes)} conversions, {cycles} needed")
+    return float(loop.levels(codes[-cycles:]).mean())
+
+
+def difference_pct(model_codes, transistor_codes, cycles=CYCLES):
+    """Mean output of the model less that of the transistors, in % of full scale."""
+    return 100 * (mean_level(model_codes, cycles) - mean_level(transistor_codes, cycles)) / FULL_SCALE
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model against transistors at the corner of the environment")
+    parser.add_argument("--blocks", help="results of the block runs (JSON) in place of running them")
+    args = parser.parse_args(argv)
+    header = bench.environment("SIGNOFF_HEADER")
+    cells = bench.environment("SIGNOFF_NETLIST")
+    folder = Path(bench.environment("SIGNOFF_DIR"))
+
+    # transistors first: the long run
+    print(f"transistor run at {INPUT_V} V, {CYCLES} cycles", flush=True)
+    transistors = transistor_codes(header, cells, folder)
+
+    # the model at the same input, noiseless as the transient is
+    caps, sar, signals, parasitic = netlist.read(cells)
+    unit_c = mim.capacitance(header, netlist.sizes(caps, sar), folder)
+    blocks = bench.block_parameters(header, cells, folder, args.blocks)
+    circuit = build.circuit(caps, sar, signals, parasitic, unit_c, blocks, [None], thermal=False)
+    model = loop.simulate(circuit, np.full((1, len(transistors)), INPUT_V))[0]
+
+    same = int(np.sum(model == transistors))
+    print(f"model and transistors give the same code in {same} of {len(transistors)} conversions", flush=True)
+    print(f"transistors_level = {mean_level(transistors):.5f}")
+    print(f"model_level = {mean_level(model):.5f}")
+    print(f"err_pct = {abs(difference_pct(model, transistors)):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
