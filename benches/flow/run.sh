@@ -31,3 +31,18 @@ for corner in ss_100C_1v60 ss_n40C_1v60 ff_n40C_1v95 ff_100C_1v95; do
 done
 echo "setup_slack_ns = $worst_setup"
 echo "hold_slack_ns = $worst_hold"
+
+# Simulate the routed netlist over the logic bench's conversions, with every
+# decision inside P1. The flops switch 1 ns after their clock edge, so the
+# zero-delay clock tree can't race them.
+echo "simulating the routed netlist over the logic bench's conversions"
+cells="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/tb_routed" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$results/6_final.v" "$root/benches/logic/tb_wavsti_ctrl.sv" > "$out/routed_compile.log" 2>&1 || { cat "$out/routed_compile.log"; exit 1; }
+vvp -n "$out/tb_routed" +normal +vcd="$out/routed.vcd" > "$out/routed_sim.log" 2>&1 || { cat "$out/routed_sim.log"; exit 1; }
+grep -q '^failures = 0$' "$out/routed_sim.log" && grep -q '^dumped ' "$out/routed_sim.log" || { cat "$out/routed_sim.log"; exit 1; }
+sed -n 's/^\([0-9]* conversions.*\)/routed netlist: \1/p' "$out/routed_sim.log"
+
+# Power at typical, 1.8 V, with the activity of those conversions
+echo "reading the power of the routed netlist at tt, 25 C, 1.8 V"
+POWER_LIB="$libs/sky130_fd_sc_hd__tt_025C_1v80.lib" RESULTS="$results" VCD="$out/routed.vcd" sta -no_init -exit "$root/benches/flow/power.tcl" > "$out/power_tt_025C_1v80.log" 2>&1 || { cat "$out/power_tt_025C_1v80.log"; exit 1; }
+python3 -m meas.logic_power --vdd 1.8 "$out/power_tt_025C_1v80.log"

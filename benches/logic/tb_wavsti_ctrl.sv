@@ -117,10 +117,18 @@ module tb_wavsti_ctrl;
         end
     endtask
 
+    // +normal keeps every decision within P1, +vcd=FILE dumps the logic over
+    // the conversions for power analysis
+    bit    normal;
+    string vcd;
+
     initial begin
         logic [2:0] expected;
         logic [6:0] pulses;
         int kind;
+
+        normal = $test$plusargs("normal");
+        if (!$value$plusargs("vcd=%s", vcd)) vcd = "";
 
         // Assert reset and hold it for 2 us
         #1 RST_N = 1'b0;
@@ -133,6 +141,12 @@ module tb_wavsti_ctrl;
             $display("%0d charge pulses before the first conversion, expected %0d", charges, CHARGE_SAMPLES);
         end
 
+        // Dump from the first P1
+        if (vcd != "") begin
+            $dumpfile(vcd);
+            $dumpvars(0, dut);
+        end
+
         for (int sample = 0; sample < SAMPLES; sample++) begin
             if (sample > 0) @(posedge P1);
             trial = 0;
@@ -142,7 +156,7 @@ module tb_wavsti_ctrl;
             expected = model_code(level, 3);
 
             // one conversion in ten has a decision after P1, one in ten none at all
-            if (kind == 0 || kind == 1) begin
+            if (!normal && (kind == 0 || kind == 1)) begin
                 int stuck;
                 stuck = $urandom_range(2);
                 delay[stuck] = kind == 0 ? 250.0 : NEVER;
@@ -163,6 +177,13 @@ module tb_wavsti_ctrl;
                 end
             end
             compared++;
+        end
+
+        // End the dump on a sample boundary, so that it holds whole samples
+        if (vcd != "") begin
+            @(posedge P1);
+            $dumpflush;
+            $display("dumped %0d samples to %s", compared, vcd);
         end
 
         $display("%0d charge pulses in reset", charges);

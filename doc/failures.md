@@ -220,6 +220,16 @@ record. A start-up tail shows as a trend in the first blocks, and tells you
 that more settling samples are needed. The ideal loop stays within 6e-3 of
 full scale in every block.
 
+**Logic power of 0.139 mW with the activity of conversions.** With all 374
+pins of the routed logic annotated from a VCD of 1200 conversions, OpenSTA
+still gave 0.139 mW, most of it in the VALID clock tree and the five flops it
+clocks (8 uW each, against 0.4 uW for a flop on CLK). OpenSTA takes the
+activity of a clock's pins from the clock's period and not from the VCD, and
+VALID is constrained at 5 ns, its fastest return, while in conversions it
+pulses three times a sample (521 ns apart on average). The power script now
+defines only a virtual clock, so every pin takes its activity from the VCD,
+and the logic reads 17.8 uW.
+
 ## Layout
 
 **Resistors read as generic poly in the top cell.** LVS of the drawn
