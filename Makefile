@@ -29,7 +29,8 @@ $(COSIM): $(RTL) $(WRAPPER)
 logic:
 	sh benches/logic/run.sh
 
-# Control logic through the stock OpenROAD flow, timed at slow and fast corners
+# Control logic through the stock OpenROAD flow, timed at slow and fast
+# corners, and its power at typical over the logic bench's conversions
 flow:
 	sh benches/flow/run.sh
 
