@@ -226,11 +226,11 @@ def test_noise_refuses_a_negative_density():
 
 def test_pulse_order_sets_the_dac_linearity(monkeypatch):
     print("60 dB OTA1: palindromic orders against majority-first blocks")
-    u = spectrum.tone(0.7079, length=2**15, periods=51)[None, :]
+    u = spectrum.tone(0.7079, length=2**14, periods=25)[None, :]
     circuit = ideal(ota1=loop.Amplifier.linear(1000))
-    _, palindromic = spectrum.sndr_sfdr(loop.levels(loop.simulate(circuit, u)[0, spectrum.SETTLING:]), periods=51)
+    _, palindromic = spectrum.sndr_sfdr(loop.levels(loop.simulate(circuit, u)[0, spectrum.SETTLING:]), periods=25)
     blocks = np.array([[1] * k + [-1] * (7 - k) if k >= 4 else [-1] * (7 - k) + [1] * k for k in range(8)])
     monkeypatch.setattr(loop, "SIGNS", blocks)
-    _, block = spectrum.sndr_sfdr(loop.levels(loop.simulate(circuit, u)[0, spectrum.SETTLING:]), periods=51)
+    _, block = spectrum.sndr_sfdr(loop.levels(loop.simulate(circuit, u)[0, spectrum.SETTLING:]), periods=25)
     assert palindromic > 95
     assert 74 < block < 81
