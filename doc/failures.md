@@ -379,3 +379,35 @@ saw 1.81 V), and a narrower pull-up in it (0.75 um: the booster's cascode saw
 other complement brought slow_cold, and slow_hot and fast_cold at 2.0 V,
 within 47 mV, but they delayed turning off by a further 0.6 to 0.7 ns at
 slow_cold and were not kept.
+
+## Model block runs
+
+**DC sweeps of OTA1 stepped at every point.** A DC sweep of V1 in OTA1's P2
+configuration, extracted, took 134 s for 161 points, and every point was
+solved only after gmin or source stepping. A sweep of VREFP, which reaches
+nothing but off switches, stepped at every point as well, whatever the servo
+gain, the tolerances, the solver or the loads. The cause was not isolated.
+The transfer decks now ramp V1 and V2 over 0.5 s in a transient with an
+integrating servo. Both ramps take about 1 s, and the inputs agree with the
+DC sweep within 0.2 %.
+
+**OTA2 noise deck at a false operating point.** With an unbounded servo on
+the common-mode control node, the operating point of the OTA2 noise deck put
+that node at -4.7 V. The CMFB switches' junctions were forward biased and
+pulled OTA2's PB to 0.08 V, while the output common mode still read
+0.795 V. The virtual grounds carried 0.981 of the input noise, a loop gain of
+about 50. The servo now moves the node by at most 0.5 V from its nominal
+level, and the bench fails when the virtual-ground noise differs from the
+input noise by more than 1 % at 1 Hz.
+
+**P2 booster drained over the ramp.** The booster of integrator 2's
+bottom-plate switches has no DC path while P2 is high. Set by `.ic`, its
+capacitor was drained from 1.8 V to 0.97 V by the junctions' gmin within the
+0.5 s ramp, and held through a 1 TH inductor as in the pm2 bench, the
+transient stopped at 35 us with too small a time step. A voltage source
+across the capacitor now holds it at VDD.
+
+**Common mode lost with a fast servo.** With the common-mode servo of the
+transfer decks at 1000 /s, the output common mode drifted by tens of mV and
+the input needed for 1.46 V rose tenfold. At 100 /s it stays within 0.4 mV of
+VCM up to 1.2 V at typ, and the bench fails beyond 10 mV up to 1 V.
