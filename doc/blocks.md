@@ -99,7 +99,7 @@ on one core.
 |---|---|---|
 | ota1_gain_db | 63.5 | 63.0 |
 | ota2_gain_db | 59.5 | 58.4 |
-| OTA1 input for V1 = 1.2 V | 0.873 mV | 1.205 mV |
+| OTA1 input for V1 = 1.2 V | 0.872 mV | 1.205 mV |
 | OTA2 input for V2 = 1.2 V | 1.679 mV | 5.161 mV |
 | reach of V1, V2 | 1.65, 1.57 V | 1.54, 1.48 V |
 | ota1_noise_uv | 17.1 | 19.3 |
