@@ -5,12 +5,10 @@ at the corner that it is given. `python3 -m model.blocks` makes those runs
 with the header and cells that signoff supplies, so integrator 1 and OTA1
 come from their extracted netlists and every other block from its
 schematic. It writes `blocks.json` in the run folder and prints a few
-figures. It runs as a command bench of signoff:
-
-    [[bench]]
-    name = "blocks"
-    command = "python3 -m model.blocks"
-    cell = ["wavsti_bias", "wavsti_swboot", "wavsti_boost", "wavsti_ota1", "wavsti_int1_array", "wavsti_int1", "wavsti_ota2", "wavsti_int2_net", "wavsti_int2", "wavsti_cmp", "wavsti_sardly"]
+figures. The model and agree benches of `signoff/wavsti.toml` call it
+themselves, each in its own run folder, so that no bench reads another's
+results. To run it alone, give it the environment that signoff gives a
+command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
 
 Each deck runs with `ngspice -b` in its own folder below the run folder, on
 one thread. A deck that exits with an error, prints an ngspice error, stops
