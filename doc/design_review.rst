@@ -97,7 +97,7 @@ Second review
      - At finite OTA1 gain each P4 leaves -V1/A on CD, which the next P3 discards. With the majority sign first the summed partial steps are 16, 22, 26 and 28 for abs(2k - 7) = 1, 3, 5, 7 instead of 4, 12, 20, 28, and at 60 dB the third harmonic of a -3 dBFS sine reaches about -78 dB.
      - serious
      - Palindromic pulse orders that keep the majority first and make the summed steps proportional to 2k - 7 (k = 4 is ++---++, k = 5 ++-+-++, k = 6 +++-+++, inverted below). The model must apply each pulse separately.
-     - The orders are in ``rtl/wavsti_ctrl.sv``; the model is not built yet (pending ``model``).
+     - The orders are in ``rtl/wavsti_ctrl.sv``, and the model applies each pulse separately in that order. ``tests/test_model.py`` runs a 60 dB OTA1 with majority-first block orders (SFDR between 74 and 81 dB, about 78 dB here) and with the palindromic ones (above 95 dB); rows sndr and sfdr_mismatch (``model``).
    * - R2
      - In P1 the feedback factor of integrator 1 rises to about 0.81 while its load falls less, so an OTA that just meets 55 deg in P2 has about 50 deg in P1. Integrator 2 has the same gap.
      - serious
@@ -107,7 +107,7 @@ Second review
      - The control logic shares VDD but draws no current in d_cosim, so dc.idd_ma can pass while the chip draws more than 0.8 mA.
      - serious
      - The logic current from the routed flow's power report (typical, 1.8 V, real switching activity) is added to dc.idd_ma before it is compared with 0.8 mA.
-     - Not built yet: the flow (pending ``flow``, ``logic-current``).
+     - The ``flow`` bench simulates the routed netlist over the logic bench's 1200 conversions and prints logic_idd from OpenSTA's power at typical and 1.8 V; the goal supply_idd_ma holds idd plus logic_idd to 0.8 mA.
    * - R4
      - The settling error had no denominator, and with full scale as the reference a loop at half the budgeted bandwidth would pass.
      - serious

@@ -9,9 +9,39 @@ code sets how many of those pulses push positive charge ("A 1.1 V 81.8 dB
 Delta-Sigma ADC", Choi and Ahn, sections 2 and 3). Every level is made by the
 same capacitor, so the feedback is linear without dynamic element matching.
 
+## Key figures
+
+| parameter | condition | value | source |
+|---|---|---|---|
+| SNDR, 1 kHz at -3 dBFS, 5 kHz band | worst corner (fast_cold) | 77.4 dB | model, integrator 1 extracted |
+| SNDR, 1 kHz at -3 dBFS, 5 kHz band | typ | 81.8 dB model, 95.3 dB noiseless transient | model; schematic sine run |
+| SFDR, 20 capacitor-mismatch seeds, no DEM | worst seed, worst corner (fast_cold) | 78.6 dB | model |
+| dynamic range, 5 kHz band | worst corner (slow_hot) | 84.5 dB | model |
+| mean output at DC, 64 cycles | 0.8 FS, every corner | within 0.045 % of FS | transistors, integrator 1 extracted |
+| model against transistors, 64 cycles | 0.37 FS, every corner | see Results | model and transistors |
+| supply current | typ, 1.8 V, 27 C | 0.435 mA analog + 0.010 mA logic | transistors, extracted; routed logic |
+| supply, temperature | | 1.6 to 2.0 V, -40 to 125 C | |
+
+The SNDR of the model includes kT/C and amplifier noise, the latter an
+estimate from `.noise`. The transistor sine run is a noiseless transient, so
+its figure shows the circuit's quantization, settling and distortion alone.
+
 Every figure below names the run that made it and says whether integrator 1
 was simulated from its schematic or from its drawn and extracted layout. The
 other blocks are simulated from their schematics.
+
+## Using the modulator
+
+Supply VDD between 1.6 and 2.0 V. Feed VREFP and VREFN at VCM +/- 0.5 V, VQP
+and VQN at VCM +/- 1/7 V, VCM at 0.8 V and VCMI at 0.5 V from low-impedance
+sources (the benches use 50 ohm), and the input as VCM +/- U/2 through up to
+1 kohm a side. Full scale is U = +/-1 V differential, and code k stands for
+(2k - 7)/7 of it. Clock the control logic at 10.24 MHz, 16 clock ticks to
+a sample, and hold RST_N low for at least 20 us after the supply is up,
+which is when the bias has started (startup_time, 4.5 us at worst). After
+RST_N rises, four samples charge the boosters and bootstraps with both
+integrators still shorted, and the fifth sample is the first conversion.
+CODE changes at the start of P2 and holds for the rest of the sample.
 
 ## Loop
 
@@ -83,26 +113,15 @@ out.
 
 ## SKY130 choices
 
-The supply is 1.8 V nominal and works from 1.6 V. At -40 C and 1.6 V a
-standard PMOS has a threshold near 1.15 V, so the OTA input pairs and the bias
-PMOS are `pfet_01v8_lvt`, and the integrators' virtual grounds sit at 0.5 V
-where a PMOS pair fits.
-
-A transmission gate has no conducting device on a 0.8 V node at the slow,
-cold corner. Switches on moving mid-rail signals (the input, V1 into
-integrator 2, the SAR tracking) are therefore bootstrapped NMOS, switches on
-constant mid-rail nodes (VCM, VQP, VQN) are NMOS with boosted gates, switches
-near ground are plain NMOS, and VREFP is switched by an lvt PMOS.
-
-All capacitors are `cap_mim_m3_1`, built from repeated unit instances so that
-ratios match and each unit takes its own mismatch draw. Resistors are
-`res_high_po`, never `res_xhigh_po`, whose temperature coefficient is lost in
-ngspice.
-
-OTA1 is sized so that each DAC sub-period settles: a P4 window is about 90 ns,
-and 0.5% of a DAC step needs about 5.3 time constants, so the loop crossover in
-the transfer configuration must be at least 10 MHz with a margin of 70 degrees
-or more, which keeps a two-stage amplifier from ringing.
+| choice | reason |
+|---|---|
+| 1.8 V nominal supply, 1.6 V least | The swing is set at -40 C and 1.6 V, where thresholds are highest: V1 must swing +/-0.55 V a side inside P2 at 0.8 FS and keep 0.2 V from each rail (stab_o1 reads 0.251 V at slow_cold). The devices are the 1.8 V ones, so 2.0 V is the top of the range. |
+| `cap_mim_m3_1` capacitors | Linear, with no bias dependence, and matched to sw_mm_cmim = 4.7e-3 over the square root of the area, so a 143 fF unit of 8.3 um has a sigma of 0.056 %, and the DAC, whose every level is one capacitor, needs no better. Every group is repeated units, so ratios match and each unit takes its own mismatch draw. |
+| `pfet_01v8_lvt` input pairs | A standard PMOS has a threshold near 1.15 V at -40 C, which leaves no tail headroom with the virtual grounds at VCMI = 0.5 V. The lvt pair fits with 0.156 V to spare at slow_cold (headroom_ota1), and a PMOS pair has less flicker noise than an NMOS one. |
+| bootstrapped NMOS switches | A transmission gate has no conducting device on a 0.8 V node at slow_cold and 1.6 V. The input, V1 into integrator 2 and the SAR tracking move, so their switches hold a constant gate drive (ron_boot 181 ohm at slow_cold). |
+| gate-boosted NMOS switches | Constant mid-rail nodes (VCM, VQP, VQN, the P2 and P4 bottom-plate shorts) need less, so their NMOS gates are lifted to about VDD + 0.8 V by a booster (ron_boost 408 ohm). Switches near ground are plain NMOS, and VREFP is switched by an lvt PMOS. |
+| integrator 1 bandwidth | Each P4 window of a sub-period is about 90 ns once the non-overlap gaps are taken, and 0.5 % of a DAC step needs about 5.3 time constants, so the loop crossover in P2 must be at least 10 MHz with 70 degrees of margin, which keeps a two-stage amplifier from ringing. The drawn OTA1 crosses at 15.3 MHz at slow_hot with 83.4 degrees (pm1), and the worst step settles to 0.162 % (settle1). |
+| `res_high_po` resistors | Never `res_xhigh_po`, whose temperature coefficient is lost in ngspice. |
 
 ## Layout
 
@@ -194,8 +213,107 @@ netlists.
 | func_dc, mean error at 0.8 FS | dc, `signoff/wavsti.toml` | 0.045 % | 0.045 % | 0.045 % | 0.045 % |
 | stab_o1, V1 distance to a rail | dc, `signoff/wavsti.toml` | | 0.268 V | 0.251 V | |
 
-## Performance
+## Results by corner
 
-See the results table in the README, which names the run that made each
-figure. The model rows (SNDR at the worst corner, SFDR under mismatch,
-dynamic range) and the drawn integrator 1 are listed in `signoff/pending`.
+The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.6 V, 125 C, high R
+and C), slow_cold (ss, 1.6 V, -40 C, high R and C) and fast_cold (ff, 2.0 V,
+-40 C, low R and C). Model figures come from `signoff sim
+signoff/wavsti.toml model` at commit bcc7ab4, whose block runs simulate
+OTA1 and integrator 1 from their extracted netlists and every other block
+from its schematic. The transistor figures come from the CI run that the
+README names.
+
+| figure | limit | typ | slow_hot | slow_cold | fast_cold | source |
+|---|---|---|---|---|---|---|
+| SNDR, 1.006 kHz at -3 dBFS, 5 kHz band | >= 72 dB | 81.8 | 80.3 | 82.8 | 77.4 | model, estimate of noise |
+| SFDR, least of 20 mismatch seeds | >= 78 dB | 88.9 | 86.4 | 89.4 | 78.6 | model |
+| SFDR without mismatch | | 90.7 | 88.4 | 91.7 | 79.2 | model |
+| dynamic range | >= 80 dB (stretch) | 85.1 | 84.5 | 87.0 | 85.9 | model |
+| OTA1 DC gain about zero output | | 63.5 dB | 63.0 dB | 62.9 dB | 64.0 dB | block run, extracted |
+| OTA2 DC gain about zero output | | 59.5 dB | 58.4 dB | 59.0 dB | 60.1 dB | block run, schematic |
+| settling residue of the worst DAC step | | 0.071 % | 0.162 % | 0.110 % | 0.471 % | settle deck, extracted |
+| SNDR of the sine run | | 95.3 | 92.9 | 95.0 | | transistors, schematic, noiseless |
+| mean error at 0.8 FS over 64 cycles | <= 1 % | 0.045 % | 0.045 % | 0.045 % | 0.045 % | transistors, extracted |
+
+At fast_cold the worst DAC step leaves 0.47 % of its size unsettled at the
+end of its P4 window. The last pulse of a sample ends with P2, so CS leaves
+the virtual ground with that pulse's residue, and the charge it takes
+depends on whether the last pulse was positive or negative, which follows
+the code's sign. That step in the DAC's levels is the odd-order distortion
+that limits SFDR at fast_cold to 79 dB. The settling row itself (settle1,
+0.5 %) is judged at the slow corner and 1.6 V only.
+
+The sine runs predate the drawn integrator in the modulator's decks; the
+README lists each run with its commit.
+
+## Curves
+
+![model output spectrum at typ](model_spectrum.png)
+
+The model's output spectrum at typ, -3 dBFS, 2^16 samples through a Hann
+window (`make model`). The floor below 100 Hz is OTA1's flicker noise; the
+rise above the band is the shaped quantization noise.
+
+![model SNDR against input level at typ](model_sndr_level.png)
+
+SNDR against input level at typ, from the same run. The dynamic range is the
+low levels' SNDR extrapolated to 0 dB.
+
+![transistor output spectrum at typ](typ_spectrum.png)
+
+The transistor sine run at typ (`make typ`), one tone period of 640
+samples, read by a fit of the tone and its second and third harmonics.
+
+![integrator 1 layout](int1_layout.png)
+
+Integrator 1 as drawn, from `build/layout/wavsti_int1.gds`.
+
+## Converter model
+
+`make model` runs the model at typical, and signoff runs it at every corner
+as the command bench `model`. It simulates the modulator sample by sample as
+it is built, rather than as a linear loop filter, so each error enters where
+it arises:
+
+- The quantizer is the SAR array itself. Each bit's bottom plates hold U, V1
+  or V2 as the netlist's tracking switches connect them, and the three
+  decisions of the trial sequence compare the top-plate charge with the
+  reference steps of the same units. The comparator's offset from the cmp
+  deck adds to the top-plate voltage.
+- Integrator 1 conserves the charge on its virtual-ground node through every
+  event of a sample: CS joins in P2, and each of the seven CD pulses joins,
+  settles and leaves in the order of the control logic. The OTA's DC
+  transfer in the P2 configuration gives the virtual-ground voltage at each
+  output level, so the gain over the swing enters directly. A pulse that has
+  not settled leaves the node short of its final voltage, and the charge that
+  CD (and, on the last pulse, CS) takes away with it is lost. The residue is
+  the settle deck's worst DAC step.
+- Integrator 2 is modelled in the same way with its own OTA.
+- Every capacitor is read from the netlist that signoff supplies, unit by
+  unit, so a drawn and extracted integrator 1 enters as drawn. The unit
+  value comes from an AC run of the kit's MIM model at the corner, and each
+  unit of a mismatch seed deviates by the kit's matching figure (SKY130
+  ngspice device models, global mismatch parameters, sw_mm_cmim = 4.7e-3,
+  scaled by the square root of the unit's area: 0.056 % for the 8.3 um
+  unit, 0.094 % for the SAR's 4.85 um unit).
+- kT/C noise is drawn at every sampling and transfer: 4 kT/C for CS, for
+  each CD pulse and for CS2, and 2 kT/C on the SAR's top plates, at the
+  corner's temperature.
+- OTA noise is an estimate. ngspice has no periodic noise analysis, so the
+  density of each amplifier's virtual ground comes from `.noise` with the
+  loop closed in P2, and the model draws a sequence with that density
+  (folded below half the event rate) at the instants where a capacitor
+  leaves the node. Flicker noise enters through the density's low end.
+
+Not in the model: the switches' signal-dependent charge injection and
+on-resistance, the comparator's noise, slewing beyond the settle deck's
+step, and the references' own noise. The transistor runs carry the first
+two, without noise.
+
+The model's own tests (`tests/test_model.py`) check that the ideal loop's
+in-band noise lies within 1 dB of the quantization step's share through
+(1 - z^-1)^2, that a CS 1 % above 7 CD raises the output 1 %, that zero
+mismatch gives the nominal codes, that a 60 dB OTA1 with majority-first
+block orders gives the SFDR of about 78 dB that the palindromic orders
+remove, and that a missing or garbled block result stops the bench.
+`doc/blocks.md` describes the block runs.
