@@ -23,6 +23,7 @@ def transistor_codes(header, cells, folder):
     folder = Path(folder) / "transistors"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "agree.sp").write_text(decks.prepare(DECK, header, cells))
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
     started = time.monotonic()
     with open(folder / "agree.log", "w") as log:
         run = subprocess.Popen(["ngspice", "-b", "agree.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

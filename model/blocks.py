@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import offset, settling, wrdata
+from model import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -47,13 +48,6 @@ SPARSE = re.compile(r"Using SPARSE", re.IGNORECASE)
 KLU = re.compile(r"Using KLU", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
-# the environment that signoff gives its own decks
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 MIM_MODELS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
 
@@ -135,7 +129,7 @@ def simulate(name, header, netlist, folder, outputs, params=None, sparse=False, 
     deck = Path(deck) if deck else DECKS / f"{name}.sp"
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
-    (where / ".spiceinit").write_text(SPICEINIT)
+    (where / ".spiceinit").write_text(spice.SPICEINIT)
     (where / "run.sp").write_text(prepare(deck, header, netlist, params))
     for output in outputs:
         (where / output).unlink(missing_ok=True)

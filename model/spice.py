@@ -4,6 +4,15 @@ import re
 import subprocess
 from pathlib import Path
 
+# the .spiceinit that signoff gives its own decks, so that the model's runs
+# read the kit's models as the benches do
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
 ERRORS = re.compile(r"^(error|.*\berror\b.*:|.*simulation interrupted|.*aborted)", re.IGNORECASE | re.MULTILINE)
 
 
@@ -17,6 +26,7 @@ def run(deck_text, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
