@@ -14,8 +14,10 @@ conversion control is synthesisable SystemVerilog that runs inside the
 transistor decks through ngspice's d_cosim with Verilator. Integrator 1 is
 drawn in Magic from the kit's device generators, checked for DRC and LVS,
 and its extracted netlist is simulated by its own benches and by the whole
-modulator's dc runs. The model and the
-open items are listed in `signoff/pending`.
+modulator's dc runs. A Python model of the converter (`model/`) takes its
+parameters from block runs at each corner and gives SNDR, SFDR under
+capacitor mismatch and the dynamic range from long spectra. The open items
+are listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -45,6 +47,7 @@ open items are listed in `signoff/pending`.
 | `layout/int1.tcl` | | integrator 1 drawn from the kit's generators (`make layout`) |
 
 The design is described in `doc/datasheet.md` and `doc/quantizer.md`, the
+model's block runs in `doc/blocks.md`, the
 review of its plan in `doc/design_review.rst`, and the design failures met on
 the way in `doc/failures.md`.
 
@@ -70,6 +73,7 @@ Other targets run outside CI and print their progress:
 
 | target | what it runs |
 |---|---|
+| `make model` | the converter model at typ with its block runs, and the datasheet's plots `doc/model_spectrum.png` and `doc/model_sndr_level.png` (about 4 minutes) |
 | `make corners` | the sine run at slow_hot, slow_cold and fast_cold, one core each |
 | `make sine SINECORNERS="typ slow_cold"` | the sine run at several corners at once (they share one run folder) |
 | `make mismatch` | the dc run over five fixed-seed mismatch samples at typ and slow_cold |
@@ -92,9 +96,9 @@ slow_cold 1.6 V, 1.6 V and 0.58 V, where a charged booster holds about 1.6 V).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an
-empty HOME at commit 4573758 (CI in the tables), except where another run is
-named. pm1, pm1_p2, settle1 and the dc rows (func_dc, stab_o1, stab_o2, idd,
-first_codes) simulate integrator 1, its OTA1 leaf and its array leaf from the
+empty HOME at commit 5cb2d1f (CI in the tables), except where another run is
+named. pm1, pm1_p2, settle1, the dc rows (func_dc, stab_o1, stab_o2, idd,
+first_codes), the model rows and agree simulate integrator 1, its OTA1 leaf and its array leaf from the
 netlists that `signoff extract` writes from the drawn layout (extracted); the
 other blocks in them, and every other figure, are from the schematic.
 
@@ -111,6 +115,29 @@ other blocks in them, and every other figure, are from the schematic.
 | cmp_offset, sigma of 30 samples | <= 5 mV | 1.91 | | | | CI |
 | startup_iref | >= 2 uA | 10.5 | 10.2 | 7.9 | 11.4 | CI |
 | startup_time | <= 20 us | 4.36 | 4.37 | 4.49 | 4.45 | CI |
+
+The model rows come from the command bench `model`, which runs the block
+decks at the corner (OTA1 and integrator 1 extracted), reads every capacitor
+from the netlist that signoff supplies, and simulates 2^16 samples of the
+loop as built for each of its runs. Its noise is an estimate: the amplifiers'
+densities come from `.noise` with their loops closed in P2. agree compares
+the mean code over 64 cycles of a transistor run at 0.37 FS with the model's
+at the same input and corner, with the model's noise off, because the
+transient is noiseless. The mean of 64 codes moves in steps of 2/(7 x 64)
+of Vr, 0.223 % of full scale, so 0.223 % is one code step in 64
+conversions. The datasheet describes the model.
+
+| row | limit | typ | slow_hot | slow_cold | fast_cold | run |
+|---|---|---|---|---|---|---|
+| sndr, 1.006 kHz at -3 dBFS over 5 kHz | >= 72 dB | 81.8 | 80.3 | 82.8 | 77.4 | model, CI |
+| sfdr_mismatch, least of 20 seeds | >= 78 dB | 88.9 | 86.4 | 89.4 | 78.6 | model, CI |
+| dr, dynamic range (stretch) | >= 80 dB | 85.1 | 84.5 | 87.0 | 85.9 | model, CI |
+| agree, model against transistors at 0.37 FS, 64 cycles | <= 1 % | 0.000 | 0.000 | 0.223 | 0.223 | CI, extracted |
+
+At typ the model reads 81.8 dB with its noise, and the noiseless transistor
+sine run (`make typ` at commit 4b1b124, schematic, before the drawn
+integrator entered the modulator's decks) read 95.3 dB. A `make typ` on the
+current circuit was stopped unfinished (see `signoff/pending`).
 
 The project's own rows, from the design review:
 
@@ -148,11 +175,18 @@ checks that P2 and RST are high during the power-on hold.
 | flow_setup, worst setup slack, 5 % derate | >= 0 ns | 0.102 | CI |
 | flow_hold, worst hold slack, 5 % derate | >= 0 ns | 0.203 | CI |
 | flow_violations, left by the detailed router | 0 | 0 | CI |
+| logic_idd, routed logic's supply current at typical, 1.8 V, 1200 conversions | recorded | 0.00987 mA (17.8 uW) | CI |
+| supply_idd_ma (goal), idd + logic_idd | <= 0.8 mA | 0.445 | CI |
 
 `make flow` runs the kit's stock OpenROAD flow (sky130hd) on the logic and
 times the routed netlist with its parasitics at ss 100 C and -40 C at 1.6 V
 and ff -40 C and 100 C at 1.95 V (`benches/flow/constraint.sdc` says what is
-timed).
+timed). It then simulates the routed netlist in Icarus Verilog with the
+kit's cell models over the logic bench's 1200 conversions, with every
+decision inside P1, and reads its power at tt, 25 C, 1.8 V in OpenSTA from
+that VCD and the SPEF. All 374 pins take their activity from the VCD. The
+logic draws 17.8 uW (9.9 uA), which the goal supply_idd_ma adds to idd and
+holds to 0.8 mA.
 
 Integrator 1 drawn (`signoff/wavsti_int1.toml`, SIGNOFF PASS in CI):
 int1_settle on the drawn block, extracted, reads 0.186 % at slow_hot and
@@ -169,11 +203,14 @@ Planted faults, each a patch that signoff applies to a copy (CI):
 | `tests/faults/logic_no_charge.patch` | P2 no longer opens during the reset samples | logic_failures |
 | `tests/faults/cmp_small_pair.patch` | comparator input pair drawn at 4/0.35 um | cmp_offset |
 | `tests/faults/int1_crossed_inputs.patch` | virtual grounds crossed at OTA1's inputs in the layout | LVS of wavsti_int1 |
+| `tests/faults/int2_half_cf2.patch` | integrator 2 drawn with one CF2 unit a side instead of two | sndr (the model reads 45.2 dB at typ in a trial run at bcc7ab4) |
 
 Runs outside CI:
 
 | run | commit | figures |
 |---|---|---|
+| model at every corner, integrator 1 extracted | bcc7ab4 | the model rows above; 240 s of one core a corner, 200 s of it the block runs (190 s the settle deck) |
+| routed logic with OpenSTA's SDF cell delays at typical (Icarus, no interconnect delays) | 4699a84 | 17.80 uW against 17.77 uW without delays |
 | sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz (before the switch cells of 3ca6824 and 8e75251) |
 | sine run at slow_cold, schematic (make corners) | e861359 | 95.0 dB |
 | sine run at typ, schematic | 4b1b124 | 95.3 dB over 5 kHz, residual block means within 2.4e-3 of full scale, `doc/typ_spectrum.png` |
@@ -196,14 +233,16 @@ model rows, the logic's current and the open items are in `signoff/pending`.
 
 The whole modulator has about 700 transistors and, with device bypass off,
 takes 12 to 20 s of one core for each sample, so its benches dominate. The
-64-sample dc run takes about 17 minutes of one core at typ on a quiet machine. The CI run at commit 4573758 on 8 cores, with two sine runs
-sharing the machine, took 36 minutes of wall time (2134 s) and 148 minutes of
-CPU (147 user, 1 system) and ended SIGNOFF OPEN for `signoff/wavsti.toml`
-and SIGNOFF PASS for `signoff/wavsti_int1.toml`. Most of it is the four dc
-runs in parallel, which took 22 to 26 minutes each with integrator 1
-extracted. On
-two cores the four dc runs alone would take about an hour by estimate (not
-run).
+64-sample dc run takes about 17 minutes of one core at typ on a quiet machine. The CI run at commit 5cb2d1f on 8 cores took 53 minutes of wall
+time (3182 s) and 312 minutes of CPU (310 user, 2 system), with two of
+another agree run's corners sharing the machine for its first ten minutes,
+and ended SIGNOFF OPEN for `signoff/wavsti.toml` and SIGNOFF PASS for
+`signoff/wavsti_int1.toml`. Most of it is the four dc runs and the four
+agree runs in parallel, each a 64-sample transistor run of 22 to 25 minutes
+with integrator 1 extracted; each agree run then makes its block runs
+(about 200 s), as the model bench does at every corner, and the planted
+faults took 527 s. On two cores the eight long runs alone would take about
+1 h 50 min by estimate (not run), inside CI's 2 hours but with little left.
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
 four charge samples, two start-up samples, 64 settling samples and 640

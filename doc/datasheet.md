@@ -18,7 +18,7 @@ same capacitor, so the feedback is linear without dynamic element matching.
 | SFDR, 20 capacitor-mismatch seeds, no DEM | worst seed, worst corner (fast_cold) | 78.6 dB | model |
 | dynamic range, 5 kHz band | worst corner (slow_hot) | 84.5 dB | model |
 | mean output at DC, 64 cycles | 0.8 FS, every corner | within 0.045 % of FS | transistors, integrator 1 extracted |
-| model against transistors, 64 cycles | 0.37 FS, every corner | see Results | model and transistors |
+| model against transistors, mean over 64 cycles | 0.37 FS, every corner | within 0.223 % of FS (one code step in 64) | model and transistors, extracted |
 | supply current | typ, 1.8 V, 27 C | 0.435 mA analog + 0.010 mA logic | transistors, extracted; routed logic |
 | supply, temperature | | 1.6 to 2.0 V, -40 to 125 C | |
 
@@ -137,9 +137,9 @@ cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
 |---|---|---|
-| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 109 030 |
-| `wavsti_ota1` | OTA1 | 25 710 |
-| `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 20 748 |
+| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 110 780 |
+| `wavsti_ota1` | OTA1 | 25 895 |
+| `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 21 560 |
 | `wavsti_swboot` | bootstrapped input switch, placed twice | 1 647 |
 | `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 415 |
 
@@ -200,7 +200,7 @@ All five cells pass the kit's KLayout DRC deck and Magic's full rules with no
 error, and netgen LVS matches each of them; the planted crossing of the
 virtual grounds at OTA1's inputs (`tests/faults/int1_crossed_inputs.patch`)
 fails LVS of the top cell. Areas are the bounding boxes that LVS reports.
-The figures below come from the CI run at commit 4573758, on the extracted
+The figures below come from the CI run at commit 5cb2d1f, on the extracted
 netlists.
 
 | figure | bench, configuration | typ | slow_hot | slow_cold | fast_cold |
@@ -218,7 +218,8 @@ netlists.
 The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.6 V, 125 C, high R
 and C), slow_cold (ss, 1.6 V, -40 C, high R and C) and fast_cold (ff, 2.0 V,
 -40 C, low R and C). Model figures come from `signoff sim
-signoff/wavsti.toml model` at commit bcc7ab4, whose block runs simulate
+signoff/wavsti.toml model` in the CI run at commit 5cb2d1f (the same as
+at commit bcc7ab4), whose block runs simulate
 OTA1 and integrator 1 from their extracted netlists and every other block
 from its schematic. The transistor figures come from the CI run that the
 README names.
@@ -234,6 +235,7 @@ README names.
 | settling residue of the worst DAC step | | 0.071 % | 0.162 % | 0.110 % | 0.471 % | settle deck, extracted |
 | SNDR of the sine run | | 95.3 | 92.9 | 95.0 | | transistors, schematic, noiseless |
 | mean error at 0.8 FS over 64 cycles | <= 1 % | 0.045 % | 0.045 % | 0.045 % | 0.045 % | transistors, extracted |
+| model against transistors at 0.37 FS, 64 cycles | <= 1 % | 0.000 % | 0.000 % | 0.223 % | 0.223 % | model and transistors, extracted, CI |
 
 At fast_cold the worst DAC step leaves 0.47 % of its size unsettled at the
 end of its P4 window. The last pulse of a sample ends with P2, so CS leaves
