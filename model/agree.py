@@ -1,9 +1,7 @@
 """WAVSTI model against the transistors on one DC input"""
 
 import argparse
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -20,23 +18,8 @@ PROGRESS_S = 120
 
 def transistor_codes(header, cells, folder):
     """Codes of the transistor run, one per conversion from the first."""
-    folder = Path(folder) / "transistors"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "agree.sp").write_text(decks.prepare(DECK, header, cells))
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
-    started = time.monotonic()
-    with open(folder / "agree.log", "w") as log:
-        run = subprocess.Popen(["ngspice", "-b", "agree.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        while run.poll() is None:
-            time.sleep(5)
-            elapsed = time.monotonic() - started
-            if elapsed // PROGRESS_S != (elapsed - 5) // PROGRESS_S:
-                print(f"transistor run: {elapsed / 60:.0f} min", flush=True)
-    text = (folder / "agree.log").read_text()
-    if run.returncode != 0 or spice.ERRORS.search(text):
-        tail = "\n".join(text.splitlines()[-15:])
-        raise RuntimeError(f"the transistor run failed (exit {run.returncode}):\n{tail}")
-    stream, _ = codestream.read(folder / "agree_logic.txt")
+    spice.run(decks.prepare(DECK, header, cells), folder, "transistors", progress_s=PROGRESS_S)
+    stream, _ = codestream.read(Path(folder) / "transistors" / "agree_logic.txt")
 
     # the code at the first P1 edge is the reset value, before any conversion
     return stream[1:]

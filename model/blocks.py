@@ -38,12 +38,6 @@ CM_SPAN = 1.0
 # virtual-ground noise over input noise at 1 Hz: a loop gain above 100
 LOOP_FOLLOW = (0.99, 1.01)
 
-# lines of an ngspice log that void a run
-FAILURE = re.compile(
-    r"^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|"
-    r"singular matrix|no such vector|source stepping failed",
-    re.IGNORECASE,
-)
 SPARSE = re.compile(r"Using SPARSE", re.IGNORECASE)
 KLU = re.compile(r"Using KLU", re.IGNORECASE)
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -162,7 +156,7 @@ def simulate(name, header, netlist, folder, outputs, params=None, sparse=False, 
 
 def log_failure(text):
     """The first line of an ngspice log that voids the run, or None."""
-    return next((line.strip() for line in text.splitlines() if FAILURE.search(line)), None)
+    return next((line.strip() for line in text.splitlines() if spice.ERRORS.search(line)), None)
 
 
 def log_figures(text):
@@ -182,18 +176,7 @@ def log_figures(text):
 
 def spice_number(word):
     """A SPICE value with its scale suffix (1.5f, 20FF, 2meg)."""
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", word)
-    if not match:
-        raise ValueError(f"not a number: {word}")
-    value, suffix = float(match.group(1)), match.group(2).lower()
-    scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
-              "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-    for key in ("meg", "mil", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
-        if suffix.startswith(key):
-            return value * scales[key]
-    if suffix:
-        raise ValueError(f"not a number: {word}")
-    return value
+    return spice.number(word)
 
 
 def netlist_lines(path, seen=None):

@@ -1,8 +1,9 @@
 """Capacitor groups of the modulator as drawn or written in its netlist"""
 
-import re
 from collections import defaultdict
 from pathlib import Path
+
+from model import spice
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 BOOTSTRAP = "wavsti_swboot"
@@ -84,11 +85,10 @@ def instance(words):
 
 def number(text):
     """A SPICE number with an optional scale suffix."""
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?", text.lower())
-    if not match:
-        raise NetlistError(f"can't read the number {text!r}")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, None: 1}
-    return float(match.group(1)) * scale[match.group(2)]
+    try:
+        return spice.number(text)
+    except ValueError:
+        raise NetlistError(f"can't read the number {text!r}") from None
 
 
 def flatten(subckts, top, prefix="", mapping=None):

@@ -2,6 +2,7 @@
 
 import re
 import subprocess
+import time
 from pathlib import Path
 
 # the .spiceinit that signoff gives its own decks, so that the model's runs
@@ -13,28 +14,59 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-ERRORS = re.compile(r"^(error|.*\berror\b.*:|.*simulation interrupted|.*aborted)", re.IGNORECASE | re.MULTILINE)
+# lines of an ngspice log that void a run
+ERRORS = re.compile(
+    r"^\s*error\b|\berror\b.*:|aborted|simulation interrupted|timestep too small|"
+    r"singular matrix|no such vector|source stepping failed",
+    re.IGNORECASE | re.MULTILINE,
+)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
+          "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 
 
 class SpiceError(RuntimeError):
     pass
 
 
-def run(deck_text, folder, name):
-    """Run one deck in batch mode in its own folder; return the log text."""
+def run(deck_text, folder, name, progress_s=None):
+    """Run one deck in batch mode in its own folder; return the log text.
+
+    With progress_s, a line is printed that often while ngspice runs.
+    """
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / f"{name}.log"
+    started = time.monotonic()
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text()
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        while progress_s and process.poll() is None:
+            time.sleep(5)
+            elapsed = time.monotonic() - started
+            if elapsed // progress_s != (elapsed - 5) // progress_s:
+                print(f"{name}: {elapsed / 60:.0f} min", flush=True)
+        status = process.wait()
+    text = log.read_text(errors="replace")
     if status != 0 or ERRORS.search(text):
         tail = "\n".join(text.splitlines()[-15:])
         raise SpiceError(f"{deck} failed (exit {status}):\n{tail}")
     return text
+
+
+def number(word):
+    """A SPICE value with its scale suffix (1.5f, 20FF, 2meg)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]*)", word)
+    if not match:
+        raise ValueError(f"not a number: {word}")
+    value, suffix = float(match.group(1)), match.group(2).lower()
+    for key in ("meg", "mil", "t", "g", "k", "m", "u", "n", "p", "f", "a"):
+        if suffix.startswith(key):
+            return value * SCALES[key]
+    if suffix:
+        raise ValueError(f"not a number: {word}")
+    return value
 
 
 def printed(text, name):
