@@ -128,7 +128,8 @@ def main(argv=None):
     seeds = [None] + list(MISMATCH_SEEDS) + [None] * len(SWEEP_DBFS)
     dbfs = [TEST_LEVEL_DBFS] * (1 + len(MISMATCH_SEEDS)) + list(SWEEP_DBFS)
     circuit = build.circuit(caps, sar, signals, parasitic, unit_c, blocks, seeds)
-    u = np.vstack([spectrum.tone(amplitude(level), length=args.length) for level in dbfs])
+    periods = spectrum.PERIODS * args.length // spectrum.LENGTH
+    u = np.vstack([spectrum.tone(amplitude(level), length=args.length, periods=periods) for level in dbfs])
     samples = u.shape[1]
     ota1, ota2 = noise_sequences(blocks, len(seeds), samples, seed=2)
     print(f"simulating {len(seeds)} runs of {samples} samples", flush=True)
@@ -136,7 +137,6 @@ def main(argv=None):
     records = loop.levels(codes[:, spectrum.SETTLING:])
     np.save(folder / "model_codes.npy", codes.astype(np.int8))
 
-    periods = spectrum.PERIODS * args.length // spectrum.LENGTH
     figures = [spectrum.sndr_sfdr(record, periods=periods) for record in records]
     sndr = figures[0][0]
     sfdr = [figures[1 + j][1] for j in range(len(MISMATCH_SEEDS))]

@@ -234,3 +234,17 @@ def test_pulse_order_sets_the_dac_linearity(monkeypatch):
     _, block = spectrum.sndr_sfdr(loop.levels(loop.simulate(circuit, u)[0, spectrum.SETTLING:]), periods=25)
     assert palindromic > 95
     assert 74 < block < 81
+
+
+def test_bench_with_a_short_record(tmp_path, monkeypatch, capsys):
+    print("the tone follows the record length")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    cells = tmp_path / "cells.spice"
+    ip = Path(__file__).resolve().parent.parent / "ip"
+    cells.write_text("".join(f".include {ip / name}\n" for name in ("switches.spice", "ota1.spice", "ota2.spice", "int1.spice", "int2.spice", "sar.spice")))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(mim, "capacitance", lambda header, sizes, folder: {s: UNIT for s in sizes})
+    bench.main(["--blocks", str(CASES / "model_blocks.json"), "--length", "4096"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["sndr_db"]) > 75
