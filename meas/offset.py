@@ -187,6 +187,14 @@ def main(folder):
     ramp_checks = timing(ramp, value)
     checks = timing(flip, value)
     wrdata.figure("overdrive_mv", checks["overdrive"] * 1e3)
+
+    # stop on a missing VALID, because the worst decision time is then unknown
+    if checks["missing"]:
+        for name in ("stuck", "early", "missing"):
+            wrdata.figure(f"valid_{name}", checks[name] + ramp_checks[name])
+        raise wrdata.BadTable(
+            f"VALID did not rise within the clock-high window in {checks['missing']} of "
+            f"{len(flip)} alternating decisions, so decide_ns can't be read")
     wrdata.figure("decide_ns", checks["decide"] * 1e9)
     wrdata.figure("data_ns", checks["data"] * 1e9)
     wrdata.figure("valid_margin_ns", checks["margin"] * 1e9)

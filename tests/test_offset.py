@@ -155,3 +155,35 @@ def test_table_without_valid_fails(tmp_path):
     path.write_text(" time v(clk) v(inp) v(inn) v(outp) v(outn)\n 0 0 0.8 0.8 0 1.8\n 1e-9 1.8 0.8 0.8 0 1.8\n")
     with pytest.raises(wrdata.BadTable):
         offset.load(path)
+
+
+def test_threshold_far_from_zero_reads(tmp_path):
+    print("a ramp centred on a threshold of 41 mV")
+    path = write_table(tmp_path / "ramp.txt", ramp_inputs(81, 20e-3, centre=40e-3), 41e-3)
+    value, hysteresis = offset.offset(offset.cycles(offset.load(path)))
+    assert value == pytest.approx(41e-3, abs=0.15e-3)
+
+
+def test_missing_valid_fails_with_its_count(tmp_path, capsys):
+    print("VALID never rises in the clock-high window of three alternating decisions")
+    write_table(tmp_path / "cmp_ramp.txt", ramp_inputs(81, 20e-3), 0.5e-3)
+    delays = np.full(12, 3e-9)
+    delays[[4, 7, 9]] = 40e-9
+    write_table(tmp_path / "cmp_flip.txt", alternating(12, 0.5e-3, 1e-3), 0.5e-3,
+                valid_delay=delays)
+    with pytest.raises(wrdata.BadTable, match="VALID did not rise .* in 3 of"):
+        offset.main(tmp_path)
+    printed = capsys.readouterr().out
+    assert "offset_mv = " in printed and "valid_missing = " in printed
+
+
+def test_whole_reading_of_good_tables(tmp_path, capsys):
+    print("both tables of an ideal comparator with a 0.5 mV threshold")
+    write_table(tmp_path / "cmp_ramp.txt", ramp_inputs(81, 20e-3), 0.5e-3)
+    write_table(tmp_path / "cmp_flip.txt", alternating(12, 0.5e-3, 1e-3), 0.5e-3)
+    offset.main(tmp_path)
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["offset_mv"]) == pytest.approx(0.5, abs=0.15)
+    assert float(figures["decide_ns"]) == pytest.approx(3.0, abs=0.1)
+    assert float(figures["valid_missing"]) == 0

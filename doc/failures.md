@@ -55,6 +55,18 @@ that fell.
 NB_CMP diode from the supply source that it measures. The diode is now fed
 from ground, so the supply current is the comparator's own.
 
+**A comparator with a large offset voided its run.** Under the planted
+small input pair the offset of some mismatch samples lay near the ends of the
+fixed +/-15 mV ramp, and a sample beyond them never flipped, so the run gave
+no figure instead of failing cmp_offset. The alternating run also used the
+same 40 ns clock, so a decision slower than the 20 ns of clock-high read as a
+missing VALID, and the reading then stopped on a figure without a value. The
+bench now finds the threshold on a +/-60 mV coarse ramp first and centres the
+fine ramp on it, alternates with an 80 ns clock, and a missing VALID stops the
+reading with a plain count. The planted pair now reads a sigma of 5.53 mV
+over 30 samples at typ (offsets from -10.1 to +11.6 mV) and fails
+cmp_offset.
+
 ## Bias
 
 - The start-up pull-up drew 0.5 uA at typical and 1.0 uA at fast_cold for as long as the chip was powered. Its gate was tied to VSS, so the long PMOS was always fully on. Its gate now sits on the core's NMOS gate node, which turns it nearly off once the reference runs (37 nA at typical, 0.12 uA at fast_cold).

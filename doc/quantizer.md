@@ -160,7 +160,7 @@ corners does not yet include the spread of the bias block.
 
 | bench | what it does | figures |
 |---|---|---|
-| `benches/cmp.sp` | drives the comparator through 400 fF a side (the array) with a differential ramp of +/-15 mV up and down, 40 ns clock; then trims the input to the sample's own offset and alternates +/-1.25 mV at the source | offset_mv, hysteresis_mv, overdrive_mv, decide_ns, data_ns, valid_margin_ns, valid_stuck, valid_early, valid_missing, wrong_decisions, charge_fc, idd_ua |
+| `benches/cmp.sp` | drives the comparator through 400 fF a side (the array) with a coarse ramp of +/-60 mV in 3 mV steps to find the threshold, then a ramp of +/-15 mV up and down centred on it, 40 ns clock; then trims the input to the sample's own offset and alternates +/-1.25 mV at the source with an 80 ns clock, so a decision up to 39 ns still reads | offset_mv, hysteresis_mv, overdrive_mv, decide_ns, data_ns, valid_margin_ns, valid_stuck, valid_early, valid_missing, wrong_decisions, charge_fc, idd_ua |
 | `benches/sar.sp` | fifteen single-sample runs of the array with the comparator as its load: S 30 mV either side of each of the seven thresholds, built from U, V1, V2 or all three, and one run whose code changes from 100 to 010 inside the conversion | threshold_err_mv, top_gain, wrong_sign, cmp_disagree, tau_ns, settle_ns |
 | `benches/sardly.sp` | the delay cell driving the comparator clock | rise_ns, fall_ns |
 
@@ -168,4 +168,6 @@ The figures of cmp are computed by `meas/offset.py` and those of sar by
 `meas/sar.py`. The offset is the middle of the up and down thresholds of the
 ramp, read at the comparator inputs. The cmp bench sets reltol = 1e-4,
 because the default tolerance leaves errors near 1 mV on the floating top
-plates.
+plates. A table of alternating decisions in which VALID does not rise while
+the clock is high stops the reading with the count of such decisions, because
+the worst decision time is then unknown.
