@@ -72,10 +72,10 @@ set wr_singlescale
 set wr_vecnames
 
 * every device, as its model instance
-set swboot = ( xckbn xgroundn xground xselck xselg xinput xoffhi xofflo xmidcap xmain )
-set boost = ( xckbn xgroundn xground xselck xselg xinput xoffhi xofflo xmidup )
+set swboot = ( xckbn xgroundn xgroundl xground xselck xselg xinput xoffhi xofflo xmidcap xmain )
+set boost = ( xckbn xgroundn xgroundl xground xselck xselg xinput xoffhi xofflo xmidup )
 set pmos = ( xckbp xgroundp xcharge xselhi )
-set devices = ( xcsvcmp.msky130_fd_pr__nfet_01v8 xcsvcmn.msky130_fd_pr__nfet_01v8 )
+set devices = ( xcsvcmp.msky130_fd_pr__nfet_01v8 xcsvcmn.msky130_fd_pr__nfet_01v8 xdut.xnet.xprep.msky130_fd_pr__nfet_01v8 xdut.xnet.xpren.msky130_fd_pr__nfet_01v8 )
 foreach device xota.xs1cp xota.xs1dp xota.xs2ap xota.xs2bp xota.xs2cp xota.xs2dp xota.xsra xota.xsrb xota.xsrc
   set devices = ( $devices xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt )
 end

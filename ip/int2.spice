@@ -23,9 +23,14 @@ xtopn tn P1E VCMI VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 * transfer: bottom plates to VCM, top plates to the virtual grounds
 * Shorting the bottom plates to each other instead would leave the common mode
 * of the virtual grounds floating, and it drifts towards VSS.
+* A plain NMOS beside each boosted one helps the plate up from V1. With the
+* boosted switch alone, g2 reached VDD + VCM while a plate was still 0.66 V
+* (2.07 V from gate to drain at slow_hot and 2.0 V).
 xboost2 P2 g2 VCM VDD VSS wavsti_boost
 xbotp bp g2 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ boosted, 1.6 kohm at worst
 xbotn bn g2 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xbotp
+xprep bp P2 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ plain, on P2: pulls the plate towards VCM before g2 is lifted
+xpren bn P2 VCM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xprep
 xvgp tp P2 VGA VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtopp
 xvgn tn P2 VGB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xtopp
 

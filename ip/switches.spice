@@ -18,8 +18,11 @@ Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 * make a slow-falling copy for the bottom-plate ground
 * The bottom plate stays grounded until the capacitor has shared its charge
 * with the gate. Released any earlier, it is pulled 0.2 to 0.5 V below ground.
+* The long pull-down has its gate on VDD. Gated by CK, its channel charge
+* kicked ckground 77 mV below ground at every falling edge.
 Xgroundp ckground CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises ahead of ckb, so the plate is grounded first at turn-off
-Xgroundn ckground CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
+Xgroundn ckground CK groundlo VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short, so CK's fall kicks ckground little
+Xgroundl groundlo VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the slow fall. At L = 1 the plate was released before the gate had its charge
 
 * bootstrap capacitor, bottom plate on the driven node
 Xcboot top bot sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 206 fF, about eight times the gate node
@@ -58,8 +61,11 @@ Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 * make a slow-falling copy for the bottom-plate ground
 * The bottom plate stays grounded until the capacitor has shared its charge
 * with the gate. Released any earlier, it is pulled 0.2 to 0.5 V below ground.
+* The long pull-down has its gate on VDD. Gated by CK, its channel charge
+* kicked ckground 77 mV below ground at every falling edge.
 Xgroundp ckground CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises ahead of ckb, so the plate is grounded first at turn-off
-Xgroundn ckground CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak
+Xgroundn ckground CK groundlo VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short, so CK's fall kicks ckground little
+Xgroundl groundlo VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the slow fall. At L = 1 the plate was released before the gate had its charge
 
 * boost capacitor
 * Its charge is shared with about 60 fF on G at a full gate load, which left
@@ -69,7 +75,7 @@ Cbotpar bot VSS 20f
 
 * charge it to VDD while CK is low
 Xcharge top G VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick
-Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the gate falls with the capacitor first
+Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds the plate while the gate pull-down drains the capacitor at turn-off. At 2 um the plate fell 49 mV below ground
 
 * lift its bottom plate to VCM while CK is high
 Xlift G sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: full VDD across it
