@@ -47,20 +47,33 @@ xsarn2 outn vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 vbhi bhis 0 1.35
 rbhi bhis bhi 2k
 cbhi bhi 0 0.5p
-xboothi bhi bohi p1 vdd 0 wavsti_swboot
-cohi bohi vcm 1p
+xboothi bhi csbotn p1 vdd 0 wavsti_swboot
 vblo blos 0 0.25
 rblo blos blo 2k
 cblo blo 0 0.5p
-xbootlo blo bolo p1 vdd 0 wavsti_swboot
-colo bolo vcm 1p
+xbootlo blo csbotp p1 vdd 0 wavsti_swboot
+
+* integrator 1's CS, top plates on VCMI in P1 and on the virtual grounds in P2
+* Each virtual ground is CF to the output and OTA1's input capacitance, held
+* at VCMI over many samples.
+ccsp csbotp cstopp 1p
+ccsn csbotn cstopn 1p
+xtopcmp cstopp p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtopcmn cstopn p1e vcmi 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtopvgp cstopp p2 vgp 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtopvgn cstopn p2 vgn 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cfp vgp vcm 1p
+cfn vgn vcm 1p
+cotap vgp 0 0.4p
+cotan vgn 0 0.4p
+rvgp vgp vcmi 100k
+rvgn vgn vcmi 100k
 
 * booster at its largest load, integrator 1's CS bottom-plate switches
+* As P2 rises, the plates still hold the ends of the input range.
 xboost p2 gboost vcm vdd 0 wavsti_boost
 xcsvcmp csbotp gboost vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcsvcmn csbotn gboost vcm 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-ccsbotp csbotp 0 1p
-ccsbotn csbotn 0 1p
 
 * Trapezoidal integration rings for a few steps after each hard edge, which
 * reads as spurious peaks of 0.1 to 0.2 V. Gear integration does not.
@@ -75,7 +88,7 @@ set wr_vecnames
 set swboot = ( xckbn xgroundn xgroundl xground xselck xselg xinput xoffhi xofflo xmidcap xmain )
 set boost = ( xckbn xgroundn xgroundl xground xselck xselg xinput xoffhi xofflo xmidup )
 set pmos = ( xckbp xgroundp xcharge xselhi )
-set devices = ( xcsvcmp.msky130_fd_pr__nfet_01v8 xcsvcmn.msky130_fd_pr__nfet_01v8 xdut.xnet.xprep.msky130_fd_pr__nfet_01v8 xdut.xnet.xpren.msky130_fd_pr__nfet_01v8 )
+set devices = ( xcsvcmp.msky130_fd_pr__nfet_01v8 xcsvcmn.msky130_fd_pr__nfet_01v8 )
 foreach device xota.xs1cp xota.xs1dp xota.xs2ap xota.xs2bp xota.xs2cp xota.xs2dp xota.xsra xota.xsrb xota.xsrc
   set devices = ( $devices xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt )
 end
@@ -101,6 +114,9 @@ foreach cell xboost xdut.xnet.xboost2 xdut.xota.xboost1
     set devices = ( $devices {$cell}.{$device}.msky130_fd_pr__nfet_01v8 )
   end
 end
+
+* integrator 2's plain plate switches beside the boosted ones
+set devices = ( $devices xdut.xnet.xprep.msky130_fd_pr__nfet_01v8 xdut.xnet.xpren.msky130_fd_pr__nfet_01v8 )
 
 * keep their terminal voltages
 save v(vdd)

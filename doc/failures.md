@@ -372,13 +372,13 @@ capacitor about 10 % smaller, and ron_boost reads 611 ohm against 600 ohm
 stress_supply at slow_hot and 2.0 V from 64.7 to 76.3 mV on integrator 2's
 bottom-plate switch, so it was not kept and the crossing is listed.
 
-**Still open: kicks on the slow clock copy.** The slow-falling clock copy is
+**Kicks on the slow clock copy.** The slow-falling clock copy is
 held by a weak device, and the falling clock kicks it up to 77 mV below
-ground through the inverter's own capacitance. stress_supply reads 52 mV at
+ground through the inverter's own capacitance. stress_supply read 52 mV at
 typ, 65 mV at slow_hot and 76 mV at slow_cold against 50 mV (the worse of 1.6
 and 2.0 V at each corner), and 42 mV at fast_cold. At slow_hot and 2.0 V the
-worst device is instead a boosted bottom-plate switch of integrator 2 at the
-start of P2, while its plate still holds V1.
+worst device was instead a boosted bottom-plate switch of integrator 2 at the
+start of P2, while its plate still holds V1. The four notes below close both.
 
 Three changes were tried on the kick, with the 0.42 um lower pull-down: a gate
 capacitor on the slow copy (the booster's cascode then saw 1.77 V at
@@ -389,6 +389,54 @@ saw 1.81 V), and a narrower pull-up in it (0.75 um: the booster's cascode saw
 other complement brought slow_cold, and slow_hot and fast_cold at 2.0 V,
 within 47 mV, but they delayed turning off by a further 0.6 to 0.7 ns at
 slow_cold and were not kept.
+
+**The kick came from the long pull-down itself.** At slow_cold and 1.6 V the
+pull-up of the slow copy saw 1.676 V from drain to source as P2 fell. The
+0.42 by 1 um pull-down had its gate on CK, and its channel charge was pushed
+onto the slow copy, which nothing else holds at that moment. The pull-down is
+now a 0.42 by 0.15 um device on CK above the long device, whose gate is on
+VDD. The falling clock now only reaches the slow copy through the short
+device, and the slow_cold figure fell to 47.0 mV.
+
+**Plate released before the charge sharing after the split.** With the long
+device's gate at VDD from the start of the edge, the slow copy fell sooner,
+and the bootstrap's plate ground let go before the capacitor had shared its
+charge with the gate. The plate and the select node were pulled 51 mV below
+ground as P1 rose at slow_cold and 1.6 V, and the select pull-up saw 1.651 V.
+The long device is now 2 um long, and the select node no longer leads.
+
+**Booster plate below ground at turn-off.** At slow_cold and 2.0 V the
+booster's plate ground saw 2.049 V from gate to drain as P1 fell. The gate
+pull-down drains the capacitor through the lift device until the select node
+has risen, and the 2 um plate ground let the plate fall 49 mV below ground.
+The booster's plate ground is now 3 um wide, and the dip is 41 mV. Its
+turn-off is unchanged (0.527 ns against 0.530 ns on the turnoff bench at
+slow_cold).
+
+**Integrator 2's bottom-plate switch boosted ahead of its plate.** At
+slow_hot and 2.0 V the CS2 plate held 0.11 V from the last P1 when P2 rose.
+The slow copy falls within 0.5 ns there, so g2 reached 2.74 V only 0.3 ns
+after P2, while the plate had come up to 0.68 V and then sagged to 0.66 V as
+the top plate was pulled onto the virtual ground. The switch saw 2.067 V
+from gate to drain. A plain 1 um NMOS on P2 now sits beside each boosted
+switch, and the figure there is 29 mV. Integrator 2's step gain at typ did not
+move (1.0026).
+
+**Integrator 1's plates never left VCM in the stress bench.** The bench
+loaded the booster with integrator 1's plate switches, but their plates sat
+on 1 pF to ground and never held the input, so the hazard met in integrator 2
+could not show there. The bench now samples the two ends of the input range
+onto CS through the bootstrapped switches, with CS's top plates switched to
+VCMI in P1 and to a virtual ground in P2 (CF and OTA1's input capacitance), as
+in integrator 1. The plate switches then read at most 2.029 V from gate to
+drain (slow_cold, 2.0 V). A plate on 1 pF to ground alone, with no top-plate
+path, would read 103 mV above the supply there, so the plate switches of
+integrator 1 rely on the top plate following the bottom plate as P2 rises.
+
+With these changes stress_supply reads 29.6 / 41.5 mV at typ, 26.2 / 37.0
+mV at slow_hot, 36.9 / 41.7 mV at slow_cold and 31.3 / 41.8 mV at fast_cold
+(1.6 / 2.0 V, schematic). The worst device at every corner is now a
+bootstrap's plate ground at 2.0 V.
 
 ## Model block runs
 
