@@ -68,10 +68,10 @@ Xgroundn ckground CK groundlo VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 
 Xgroundl groundlo VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the slow fall. At L = 1 the plate was released before the gate had its charge
 
 * boost capacitor
-* Its charge is shared with about 60 fF on G at a full gate load, which left
-* 613 ohm in the boosted switch at ss, 125 C and 1.6 V with 400 fF.
-Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 525 fF, keeps 0.9 of VDD across it after sharing
-Cbotpar bot VSS 20f
+* Its charge is shared with about 60 fF on G at a full gate load. With low
+* capacitance at ss, 125 C and 1.6 V, 525 fF left 614 ohm in the boosted switch.
+Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 660 fF, 564 ohm there
+Cbotpar bot VSS 25f
 
 * charge it to VDD while CK is low
 Xcharge top G VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick

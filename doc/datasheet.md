@@ -65,8 +65,11 @@ V2 within about 0.14 V between samples, while inside P2 V1 peaks near
 ## Timing
 
 The control logic runs from a 10.24 MHz clock, 16 ticks to a sample. The
-phase generator turns its requests into non-overlapping phases (2 to 4 ns
-gaps) with early versions for bottom-plate sampling.
+phase generator turns its requests into non-overlapping phases with early
+versions for bottom-plate sampling. With 1 pF on each phase the gaps are
+1.6 ns at fast_cold, 2.6 ns at typ, 4.1 ns at slow_hot and 5.8 ns at
+slow_cold, and every switch cell is off within a quarter of its gap (the
+turnoff bench).
 
 | ticks | phase | integrator 1 | integrator 2 | quantizer |
 |---|---|---|---|---|
@@ -119,7 +122,7 @@ out.
 | `cap_mim_m3_1` capacitors | Linear, with no bias dependence, and matched to sw_mm_cmim = 4.7e-3 over the square root of the area, so a 143 fF unit of 8.3 um has a sigma of 0.056 %, and the DAC, whose every level is one capacitor, needs no better. Every group is repeated units, so ratios match and each unit takes its own mismatch draw. |
 | `pfet_01v8_lvt` input pairs | A standard PMOS has a threshold near 1.15 V at -40 C, which leaves no tail headroom with the virtual grounds at VCMI = 0.5 V. The lvt pair fits with 0.156 V to spare at slow_cold (headroom_ota1), and a PMOS pair has less flicker noise than an NMOS one. |
 | bootstrapped NMOS switches | A transmission gate has no conducting device on a 0.8 V node at slow_cold and 1.6 V. The input, V1 into integrator 2 and the SAR tracking move, so their switches hold a constant gate drive (ron_boot 181 ohm at slow_cold). |
-| gate-boosted NMOS switches | Constant mid-rail nodes (VCM, VQP, VQN, the P2 and P4 bottom-plate shorts) need less, so their NMOS gates are lifted to about VDD + 0.8 V by a booster (ron_boost 408 ohm). Switches near ground are plain NMOS, and VREFP is switched by an lvt PMOS. |
+| gate-boosted NMOS switches | Constant mid-rail nodes (VCM, VQP, VQN, the P2 and P4 bottom-plate shorts) need less, so their NMOS gates are lifted to about VDD + 0.8 V by a booster (ron_boost 378 ohm). Switches near ground are plain NMOS, and VREFP is switched by an lvt PMOS. Integrator 2's plate switches have a plain NMOS beside them, which brings a plate that still holds V1 most of the way to VCM before the booster lifts the gate. |
 | integrator 1 bandwidth | Each P4 window of a sub-period is about 90 ns once the non-overlap gaps are taken, and 0.5 % of a DAC step needs about 5.3 time constants, so the loop crossover in P2 must be at least 10 MHz with 70 degrees of margin, which keeps a two-stage amplifier from ringing. The drawn OTA1 crosses at 15.3 MHz at slow_hot with 83.4 degrees (pm1), and the worst step settles to 0.162 % (settle1). |
 | `res_high_po` resistors | Never `res_xhigh_po`, whose temperature coefficient is lost in ngspice. |
 
@@ -137,11 +140,11 @@ cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
 |---|---|---|
-| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 110 780 |
+| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 113 530 |
 | `wavsti_ota1` | OTA1 | 25 895 |
 | `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 21 560 |
-| `wavsti_swboot` | bootstrapped input switch, placed twice | 1 647 |
-| `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 415 |
+| `wavsti_swboot` | bootstrapped input switch, placed twice | 1 809 |
+| `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 660 |
 
 Each leaf is one row of devices under a channel of metal3 tracks, one net a
 track, with its MIM units beside the channel. Device pins rise to their track

@@ -433,9 +433,16 @@ drain (slow_cold, 2.0 V). A plate on 1 pF to ground alone, with no top-plate
 path, would read 103 mV above the supply there, so the plate switches of
 integrator 1 rely on the top plate following the bottom plate as P2 rises.
 
-With these changes stress_supply reads 29.6 / 41.5 mV at typ, 26.2 / 37.0
-mV at slow_hot, 36.9 / 41.7 mV at slow_cold and 31.3 / 41.8 mV at fast_cold
-(1.6 / 2.0 V, schematic). The worst device at every corner is now a
+**The 660 fF booster, tried again.** With integrator 2's plates helped by
+the plain NMOS, the larger booster capacitor (18 by 18 um) no longer raises
+stress_supply past its limit. Integrator 1's plate switch is now the closest
+at 40.8 mV (slow_cold, 2.0 V), and ron_boost reads 564 ohm at ss, 125 C,
+1.6 V with low capacitance, against 614 ohm with 525 fF and the 3 um plate
+ground. The booster keeps 660 fF.
+
+With these changes stress_supply reads 29.7 / 41.4 mV at typ, 32.0 / 37.0
+mV at slow_hot, 36.9 / 41.7 mV at slow_cold and 31.4 / 41.8 mV at fast_cold
+(1.6 / 2.0 V, schematic). At every corner the worst device is a
 bootstrap's plate ground at 2.0 V.
 
 ## Model block runs
