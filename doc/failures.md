@@ -438,7 +438,10 @@ the plain NMOS, the larger booster capacitor (18 by 18 um) no longer raises
 stress_supply past its limit. Integrator 1's plate switch is now the closest
 at 40.8 mV (slow_cold, 2.0 V), and ron_boost reads 564 ohm at ss, 125 C,
 1.6 V with low capacitance, against 614 ohm with 525 fF and the 3 um plate
-ground. The booster keeps 660 fF.
+ground. The booster keeps 660 fF. At the crossing ff, -40 C, 2.0 V with high
+capacitance, integrator 1's plate switch reads 46.0 mV, the closest of any
+corner or crossing. A plain NMOS beside it, as in integrator 2, would give it
+the same margin.
 
 With these changes stress_supply reads 29.7 / 41.4 mV at typ, 32.0 / 37.0
 mV at slow_hot, 36.9 / 41.7 mV at slow_cold and 31.4 / 41.8 mV at fast_cold
