@@ -48,9 +48,8 @@ def gap(time, supply, clock, other):
 def turnoff(time, fall, gate, ends, threshold):
     """Time from a clock's fall until the switch is off.
 
-    The switch counts as off once its gate is below the lower of its two
-    channel ends by more than nothing, after the threshold is taken off:
-    gate < ends + threshold.
+    The switch counts as off once its gate falls below the lower of its two
+    channel ends plus its threshold.
     """
     drive = gate - ends - threshold
     if np.interp(fall, time, drive) <= 0:
