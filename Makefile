@@ -48,7 +48,7 @@ layout:
 
 # Extracted netlists of the drawn cells, which signoff/wavsti.toml simulates
 netlists: layout
-	signoff extract signoff/wavsti_int1.toml wavsti_ota1 wavsti_int1_array wavsti_int1
+	signoff extract signoff/wavsti_int1.toml wavsti_ota1 wavsti_cmfb1 wavsti_int1_array wavsti_int1
 
 # Measurement tests, then the whole sign-off
 test: cosim netlists

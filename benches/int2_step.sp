@@ -45,7 +45,7 @@ xsarn2 outn vcm sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 .control
 set num_threads=1
-save v(p2) v(rst) v(outp) v(outn) v(xdut.xota.cmfb) v(xdut.xnet.g2)
+save v(p2) v(rst) v(outp) v(outn) v(xdut.cmfb) v(xdut.xnet.g2)
 tran 1n 19.76u
 let v2 = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn))/2
@@ -66,8 +66,8 @@ meas tran v2rstmax max v2 from=$&tfrom to=$&tto
 meas tran v2rstmin min v2 from=$&tfrom to=$&tto
 meas tran cmrstmax max vocm from=$&tfrom to=$&tto
 meas tran cmrstmin min vocm from=$&tfrom to=$&tto
-meas tran cmfbrstmax max v(xdut.xota.cmfb) from=$&tfrom to=$&tto
-meas tran cmfbrstmin min v(xdut.xota.cmfb) from=$&tfrom to=$&tto
+meas tran cmfbrstmax max v(xdut.cmfb) from=$&tfrom to=$&tto
+meas tran cmfbrstmin min v(xdut.cmfb) from=$&tfrom to=$&tto
 echo "in reset: V2 $&v2rstmin to $&v2rstmax V, output common mode $&cmrstmin to $&cmrstmax V, CMFB node $&cmfbrstmin to $&cmfbrstmax V"
 
 * read V2 and the output common mode at the end of each P2

@@ -31,7 +31,8 @@ rv1n vcm inn 200
 * One run injects a series voltage and one a shunt current, and the two give
 * the differential return ratio whatever the impedances at the break. The CMFB
 * senses the OTA outputs ahead of the break, so it stays closed.
-xota vgb vga outpa outna vcm pb2 p1 p2 rst vdd 0 wavsti_ota2
+xota vgb vga outpa outna cmfb pb2 rst vdd 0 wavsti_ota2
+xcmfb outpa outna cmfb vcm pb2 p1 p2 rst vdd 0 wavsti_cmfb2
 xnet inp inn outpb outnb vga vgb vcm vcmi p1 p1e p2 rst vdd 0 wavsti_int2_net
 vprobep outpb outpa dc 0 ac 0
 vproben outnb outna dc 0 ac 0
@@ -45,13 +46,13 @@ lvga vga vcmi 1t
 lvgb vgb vcmi 1t
 loutp outpa vcm 1t
 loutn outna vcm 1t
-lcmfb xota.cmfb pb2 1t
+lcmfb cmfb pb2 1t
 
 * hold the charge of each gate booster's capacitor
 vkb1 xnet.xboost2.top kb1 {vdd}
 lkb1 kb1 xnet.xboost2.bot 1t
-vkb2 xota.xboost1.top kb2 {vdd}
-lkb2 kb2 xota.xboost1.bot 1t
+vkb2 xcmfb.xboost1.top kb2 {vdd}
+lkb2 kb2 xcmfb.xboost1.bot 1t
 
 * load the outputs with the SAR's 2C a side, tracking in P2 only
 * The tracking switch is the kit device with its gate at the bootstrap level.

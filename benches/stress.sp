@@ -76,13 +76,13 @@ set swboot = ( xckbn xgroundn xground xselck xselg xinput xoffhi xofflo xmidcap 
 set boost = ( xckbn xgroundn xground xselck xselg xinput xoffhi xofflo xmidup )
 set pmos = ( xckbp xgroundp xcharge xselhi )
 set devices = ( xcsvcmp.msky130_fd_pr__nfet_01v8 xcsvcmn.msky130_fd_pr__nfet_01v8 )
-foreach device xota.xs1cp xota.xs1dp xota.xs2ap xota.xs2bp xota.xs2cp xota.xs2dp xota.xsra xota.xsrb xota.xsrc
+foreach device xcmfb.xs1cp xcmfb.xs1dp xcmfb.xs2ap xcmfb.xs2bp xcmfb.xs2cp xcmfb.xs2dp xcmfb.xsra xcmfb.xsrb xcmfb.xsrc
   set devices = ( $devices xdut.{$device}.msky130_fd_pr__pfet_01v8_lvt )
 end
-foreach device xnet.xbotp xnet.xbotn xota.xs1a xota.xs1b xota.xs1cn xota.xs1dn xota.xs2an xota.xs2bn xota.xs2cn xota.xs2dn
+foreach device xnet.xbotp xnet.xbotn xcmfb.xs1a xcmfb.xs1b xcmfb.xs1cn xcmfb.xs1dn xcmfb.xs2an xcmfb.xs2bn xcmfb.xs2cn xcmfb.xs2dn
   set devices = ( $devices xdut.{$device}.msky130_fd_pr__nfet_01v8 )
 end
-foreach cell xboothi xbootlo xdut.xnet.xsamp xdut.xnet.xsamn xboost xdut.xnet.xboost2 xdut.xota.xboost1
+foreach cell xboothi xbootlo xdut.xnet.xsamp xdut.xnet.xsamn xboost xdut.xnet.xboost2 xdut.xcmfb.xboost1
   set devices = ( $devices {$cell}.xlift.msky130_fd_pr__pfet_01v8_lvt )
   foreach device $pmos
     set devices = ( $devices {$cell}.{$device}.msky130_fd_pr__pfet_01v8 )
@@ -96,7 +96,7 @@ foreach cell xboothi xbootlo xdut.xnet.xsamp xdut.xnet.xsamn
     set devices = ( $devices {$cell}.{$device}.msky130_fd_pr__nfet_01v8 )
   end
 end
-foreach cell xboost xdut.xnet.xboost2 xdut.xota.xboost1
+foreach cell xboost xdut.xnet.xboost2 xdut.xcmfb.xboost1
   foreach device $boost
     set devices = ( $devices {$cell}.{$device}.msky130_fd_pr__nfet_01v8 )
   end

@@ -53,5 +53,6 @@ cwon OUTN VSS 20f
 * The CS2 plate on INP reaches the OTA's INN, so V2 adds V1 with no inversion.
 .subckt wavsti_int2 INP INN OUTP OUTN VCM VCMI PB P1 P1E P2 RST VDD VSS
 xnet INP INN OUTP OUTN vga vgb VCM VCMI P1 P1E P2 RST VDD VSS wavsti_int2_net
-xota vgb vga OUTP OUTN VCM PB P1 P2 RST VDD VSS wavsti_ota2
+xota vgb vga OUTP OUTN cmfb PB RST VDD VSS wavsti_ota2
+xcmfb OUTP OUTN cmfb VCM PB P1 P2 RST VDD VSS wavsti_cmfb2
 .ends wavsti_int2

@@ -1,6 +1,6 @@
 * WAVSTI OTA1
 
-.subckt wavsti_ota1 INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS
+.subckt wavsti_ota1 INP INN OUTP OUTN CMFB PBIAS PB RST VDD VSS
 
 * local bias with low overdrive, because the kit's bias diode runs its
 * mirrors at 0.38 V saturation voltage, too much for the tail and the swing
@@ -36,6 +36,16 @@ Xzeron firstn millern VSS sky130_fd_pr__res_high_po_0p69 W=0.69 L=2.76 $ matches
 Xmillerp millerp OUTP sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ 1 pF: crossover 17 MHz in P2 at slow_hot
 Xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ matches Xmillerp
 
+* Short the first stage in reset. With both inputs on VCMI the open loop
+* amplified its offset, and one mismatch sample held V1 at -0.54 V against the
+* output switches through reset.
+Xrstfirst firstp RST firstn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm against 450 kohm loads
+.ends wavsti_ota1
+
+* Common-mode feedback of OTA1. CMFB drives the gates of Xtrimp and Xtrimn,
+* and PBIAS, the amplifier's local bias, is the control node's nominal level.
+.subckt wavsti_cmfb1 OUTP OUTN CMFB VCM PBIAS P1 P2 RST VDD VSS
+
 * make the phase complements
 Xp1bp p1b P1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xp1bn p1b P1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -70,9 +80,4 @@ Xctrln swctrln p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.
 Xrstoutp OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset only, about 8 kohm
 Xrstoutn OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrstoutp
 Xrstcmfb cmfb rstb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only
-
-* Short the first stage in reset. With both inputs on VCMI the open loop
-* amplified its offset, and one mismatch sample held V1 at -0.54 V against the
-* output switches through reset.
-Xrstfirst firstp RST firstn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm against 450 kohm loads
-.ends wavsti_ota1
+.ends wavsti_cmfb1

@@ -1,6 +1,6 @@
 * WAVSTI OTA2
 
-.subckt wavsti_ota2 INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS
+.subckt wavsti_ota2 INP INN OUTP OUTN CMFB PB RST VDD VSS
 
 * bias the tail from a wide local diode
 * A straight PB mirror keeps only 0.12 V beyond saturation under the input pair
@@ -34,6 +34,15 @@ xccp zp OUTP sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF, 9 MHz crossover in P
 xccn zn OUTN sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ as xccp
 cbccp OUTP VSS 30f
 cbccn OUTN VSS 30f
+
+* short the first stage in reset
+* Without the short the offset drives tens of uA of differential current
+* through the output reset switches, and V2 leaves reset 0.1 V off zero.
+xsrd xp RST xn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10 kohm against 115 kohm at xp
+.ends wavsti_ota2
+
+* Common-mode feedback of OTA2. CMFB drives the gates of xm6p and xm6n.
+.subckt wavsti_cmfb2 OUTP OUTN CMFB VCM PB P1 P2 RST VDD VSS
 
 * sense the output common mode
 xcmp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9 $ 100 fF, small against the 0.5 pF load
@@ -78,16 +87,12 @@ xs2an csop P2 OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.1
 xs2bp cson p2b OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xs2ap
 xs2bn cson P2 OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as xs2an
 
-* reset: outputs to VCM, CMFB node to PB, first stage shorted
+* reset: outputs to VCM, CMFB node to PB
 * RST is high from power-up and P2 pulses low while it stays high, so these
-* switches take RST alone, through lvt PMOS that need no booster. Without the
-* first-stage short the offset drives tens of uA of differential current
-* through the output switches, and V2 leaves reset 0.1 V off zero.
+* switches take RST alone, through lvt PMOS that need no booster.
 xrstbp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives 17 um of switch gates
 xrstbn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xsra OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks the few uA of load mismatch
 xsrb OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as xsra
-xsrd xp RST xn VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 10 kohm against 115 kohm at xp
 xsrc cmfb rstb PB VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives gate charge only
-
-.ends wavsti_ota2
+.ends wavsti_cmfb2

@@ -494,67 +494,44 @@ finish wavsti_int1_array
 
 begin wavsti_ota1
 
-# switches of the common-mode feedback
-mos xrstcmfb pl 1 0.35 1 {cmfb rstb pbias VDD}
-mos xrstoutp pl 2 0.35 1 {OUTP rstb VCM VDD}
-mos xctrlp pl 2 0.35 1 {swctrlp p1b cmfb VDD}
-mos xrefpbp pl 2 0.35 1 {swctrlp refreshb pbias VDD}
-mos xrefvcmp pl 2 0.35 1 {swoutp refreshb VCM VDD}
-mos xoutpp pl 4 0.35 1 {swoutp p1b OUTP VDD}
-
 # Second-stage sources, tail and input pair, interleaved about the pair's
 # centre so that each matched pair shares its centroid. The pair's drains
 # take the stripe away from the gate's stub.
 foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 8 1 1 [list $net cmfb VDD VDD]
+    mos ${name}_$unit($name) pl 8 1 1 [list $net CMFB VDD VDD]
 }
 foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 10 1 1 [list $net pbias VDD VDD]
+    mos ${name}_$unit($name) pl 10 1 1 [list $net PBIAS VDD VDD]
 }
-foreach i {1 2 3 4} { mos xtail_$i pl 12 1 1 {source pbias VDD VDD} }
+foreach i {1 2 3 4} { mos xtail_$i pl 12 1 1 {source PBIAS VDD VDD} }
 foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
     incr unit($name)
     mos ${name}_$unit($name) pl 10 1 1 [list source $gate $drain VDD]
 }
-mos xmirp pl 8 1 1 {pbias pbias VDD VDD}
+mos xmirp pl 8 1 1 {PBIAS PBIAS VDD VDD}
 foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
     incr unit($name)
     mos ${name}_$unit($name) pl 10 1 1 [list source $gate $drain VDD]
 }
-foreach i {5 6 7 8} { mos xtail_$i pl 12 1 1 {source pbias VDD VDD} }
+foreach i {5 6 7 8} { mos xtail_$i pl 12 1 1 {source PBIAS VDD VDD} }
 foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 10 1 1 [list $net pbias VDD VDD]
+    mos ${name}_$unit($name) pl 10 1 1 [list $net PBIAS VDD VDD]
 }
 foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 8 1 1 [list $net cmfb VDD VDD]
+    mos ${name}_$unit($name) pl 8 1 1 [list $net CMFB VDD VDD]
 }
 mos xrefp pl 2 2 1 {refn PB VDD VDD}
-mos xoutnp pl 4 0.35 1 {swoutn p1b OUTN VDD}
-mos xrefvcmn pl 2 0.35 1 {swoutn refreshb VCM VDD}
-mos xrefpbn pl 2 0.35 1 {swctrln refreshb pbias VDD}
-mos xctrln pl 2 0.35 1 {swctrln p1b cmfb VDD}
-mos xrstoutn pl 2 0.35 1 {OUTN rstb VCM VDD}
 
-# phase logic
-mos xp1bp p 1 0.15 1 {p1b P1 VDD VDD}
-mos xrefreshp1 p 1 0.15 1 {refreshmid P2 VDD VDD}
-mos xrefreshp2 p 1 0.15 1 {refreshb RST refreshmid VDD}
-mos xrstbp p 1 0.15 1 {rstb RST VDD VDD}
-mos xp1bn n 0.5 0.15 1 {p1b P1 VSS VSS}
-mos xrefreshn1 n 0.5 0.15 1 {refreshb P2 VSS VSS}
-mos xrefreshn2 n 0.5 0.15 1 {refreshb RST VSS VSS}
-mos xrstbn n 0.5 0.15 1 {rstb RST VSS VSS}
-mos xoutpn n 1 0.15 1 {swoutp P1 OUTP VSS}
-mos xoutnn n 1 0.15 1 {swoutn P1 OUTN VSS}
+# first-stage short in reset
 mos xrstfirst n 1 0.15 1 {firstp RST firstn VSS}
 
 # local bias mirror
 mos xrefn n 2 1 1 {refn refn VSS VSS}
-mos xmirn n 2 1 1 {pbias refn VSS VSS}
+mos xmirn n 2 1 1 {PBIAS refn VSS VSS}
 
 # first-stage loads and second-stage drivers, interleaved
 foreach {name drain gate} {xdrivep OUTP firstp xdriven OUTN firstn xdriven OUTN firstn xdrivep OUTP firstp
@@ -575,11 +552,48 @@ res xzeron 0p69 0.69 2.76 1 {firstn millern VSS} 1.0
 set channel [expr {$devtop + [u 1.5]}]
 set order {OUTN - INP - INN - OUTP - VSS}
 set top [expr {$channel + [height $order] + [u 2.0]}]
-mimrow $top {xmillerp 22 millerp OUTP xsensecp 10 cmfb OUTP xswitchcp 10 swctrlp swoutp
-    xswitchcn 10 swctrln swoutn xsensecn 10 cmfb OUTN xmillern 22 millern OUTN}
+mimrow $top {xmillerp 22 millerp OUTP xmillern 22 millern OUTN}
 # the inputs and outputs as the array's virtual grounds and outputs
-route $channel {INP INN OUTP OUTN VCM PB P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
+route $channel {INP INN OUTP OUTN CMFB PBIAS PB RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
 finish wavsti_ota1
+
+
+# ---- common-mode feedback of OTA1 ----
+
+begin wavsti_cmfb1
+
+# switches, each side mirrored about the middle
+mos xrstcmfb pl 1 0.35 1 {CMFB rstb PBIAS VDD}
+mos xrstoutp pl 2 0.35 1 {OUTP rstb VCM VDD}
+mos xctrlp pl 2 0.35 1 {swctrlp p1b CMFB VDD}
+mos xrefpbp pl 2 0.35 1 {swctrlp refreshb PBIAS VDD}
+mos xrefvcmp pl 2 0.35 1 {swoutp refreshb VCM VDD}
+mos xoutpp pl 4 0.35 1 {swoutp p1b OUTP VDD}
+mos xoutnp pl 4 0.35 1 {swoutn p1b OUTN VDD}
+mos xrefvcmn pl 2 0.35 1 {swoutn refreshb VCM VDD}
+mos xrefpbn pl 2 0.35 1 {swctrln refreshb PBIAS VDD}
+mos xctrln pl 2 0.35 1 {swctrln p1b CMFB VDD}
+mos xrstoutn pl 2 0.35 1 {OUTN rstb VCM VDD}
+
+# phase logic
+mos xp1bp p 1 0.15 1 {p1b P1 VDD VDD}
+mos xrefreshp1 p 1 0.15 1 {refreshmid P2 VDD VDD}
+mos xrefreshp2 p 1 0.15 1 {refreshb RST refreshmid VDD}
+mos xrstbp p 1 0.15 1 {rstb RST VDD VDD}
+mos xp1bn n 0.5 0.15 1 {p1b P1 VSS VSS}
+mos xrefreshn1 n 0.5 0.15 1 {refreshb P2 VSS VSS}
+mos xrefreshn2 n 0.5 0.15 1 {refreshb RST VSS VSS}
+mos xrstbn n 0.5 0.15 1 {rstb RST VSS VSS}
+mos xoutpn n 1 0.15 1 {swoutp P1 OUTP VSS}
+mos xoutnn n 1 0.15 1 {swoutn P1 OUTN VSS}
+flush_well
+
+set channel [expr {$devtop + [u 1.5]}]
+set order {OUTP - CMFB - OUTN}
+set top [expr {$channel + [height $order] + [u 2.0]}]
+mimrow $top {xsensecp 10 CMFB OUTP xswitchcp 10 swctrlp swoutp xswitchcn 10 swctrln swoutn xsensecn 10 CMFB OUTN}
+route $channel {OUTP OUTN CMFB VCM PBIAS P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
+finish wavsti_cmfb1
 
 
 # ---- bootstrapped switch and gate booster ----
@@ -640,7 +654,8 @@ set placements {
     xarray wavsti_int1_array {VGP vgp VGN vgn OUTP OUTP OUTN OUTN CSBOTP csbotp CSBOTN csbotn
         VREFP VREFP VREFN VREFN VCM VCM VCMI VCMI P1E P1E P2 P2 P3E P3E P3DP P3DP P3DN P3DN
         P4 P4 GATEP2 gatep2 GATEP4 gatep4 RST RST VDD VDD VSS VSS}
-    xota wavsti_ota1 {INP vgn INN vgp OUTP OUTP OUTN OUTN VCM VCM PB PB P1 P1 P2 P2 RST RST VDD VDD VSS VSS}
+    xota wavsti_ota1 {INP vgn INN vgp OUTP OUTP OUTN OUTN CMFB cmfb PBIAS pbias PB PB RST RST VDD VDD VSS VSS}
+    xcmfb wavsti_cmfb1 {OUTP OUTP OUTN OUTN CMFB cmfb VCM VCM PBIAS pbias P1 P1 P2 P2 RST RST VDD VDD VSS VSS}
     xsamplep wavsti_swboot {IN INP OUT csbotp CK P1 VDD VDD VSS VSS}
     xsamplen wavsti_swboot {IN INN OUT csbotn CK P1 VDD VDD VSS VSS}
     xboostp2 wavsti_boost {CK P2 G gatep2 VCM VCM VDD VDD VSS VSS}

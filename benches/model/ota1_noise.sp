@@ -34,13 +34,14 @@ Vrst rst 0 0
 Vtest test 0 dc 0 ac 1
 Einp inp vgn test 0 0.5
 Einn inn vgp test 0 -0.5
-Xota inp inn outp outn vcm pb p1 p2 rst vdd 0 wavsti_ota1
+Xota inp inn outp outn cmfb pbias pb rst vdd 0 wavsti_ota1
+Xcmfb outp outn cmfb vcm pbias p1 p2 rst vdd 0 wavsti_cmfb1
 
 * common-mode control node, servo as in ota1_transfer.sp
 Gcmfb 0 cmfbhold value={1e-4*((v(outp) + v(outn))/2 - 0.8)}
 Ccmfb cmfbhold 0 1u
 Rcmfb cmfbhold 0 10meg noisy=0
-Ecmfb xota.cmfb 0 value={1.0 + 0.5*tanh(2*v(cmfbhold))}
+Ecmfb cmfb 0 value={1.0 + 0.5*tanh(2*v(cmfbhold))}
 
 * virtual grounds at VCMI for the operating point
 Lvgp vgp vcmi 1t

@@ -36,11 +36,12 @@ Vboot2 boot2 0 {boot}
 * resistors give each servo a DC gain of 1000 for the operating point, and
 * the control node stays within 0.5 V of its nominal level, because an
 * operating point of OTA2 was found with it at -4.7 V.
-Xota vgn vgp outp outn vcm pb p1 p2 rst vdd 0 wavsti_ota1
+Xota vgn vgp outp outn cmfb pbias pb rst vdd 0 wavsti_ota1
+Xcmfb outp outn cmfb vcm pbias p1 p2 rst vdd 0 wavsti_cmfb1
 Gcmfb 0 cmfbhold value={1e-4*((v(outp) + v(outn))/2 - 0.8)}
 Ccmfb cmfbhold 0 1u
 Rcmfb cmfbhold 0 10meg
-Ecmfb xota.cmfb 0 value={1.0 + 0.5*tanh(2*v(cmfbhold))}
+Ecmfb cmfb 0 value={1.0 + 0.5*tanh(2*v(cmfbhold))}
 
 * Drive the virtual grounds from a second servo, 1 /s times the amplifier's
 * gain, about VCMI. The ramp is slow enough that the amplifier's own lag is

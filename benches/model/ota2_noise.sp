@@ -32,13 +32,14 @@ Vrst rst 0 0
 Vtest test 0 dc 0 ac 1
 Einp inp vgn test 0 0.5
 Einn inn vgp test 0 -0.5
-Xota inp inn outp outn vcm pb p1 p2 rst vdd 0 wavsti_ota2
+Xota inp inn outp outn cmfb pb rst vdd 0 wavsti_ota2
+Xcmfb outp outn cmfb vcm pb p1 p2 rst vdd 0 wavsti_cmfb2
 
 * common-mode control node, servo as in ota2_transfer.sp
 Gcmfb 0 cmfbhold value={1e-4*((v(outp) + v(outn))/2 - 0.8)}
 Ccmfb cmfbhold 0 1u
 Rcmfb cmfbhold 0 10meg noisy=0
-Ecmfb xota.cmfb 0 value={v(pb) + 0.5*tanh(2*v(cmfbhold))}
+Ecmfb cmfb 0 value={v(pb) + 0.5*tanh(2*v(cmfbhold))}
 
 * virtual grounds at VCMI for the operating point
 Lvgp vgp vcmi 1t

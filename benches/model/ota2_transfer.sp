@@ -20,7 +20,8 @@ Vp2 p2 0 {vdd}
 Vrst rst 0 0
 
 * integrator 2 in P2 with V1 at zero
-Xota vgb vga outp outn vcm pb2 p1 p2 rst vdd 0 wavsti_ota2
+Xota vgb vga outp outn cmfb pb2 rst vdd 0 wavsti_ota2
+Xcmfb outp outn cmfb vcm pb2 p1 p2 rst vdd 0 wavsti_cmfb2
 Xnet vcm vcm outp outn vga vgb vcm vcmi p1 p1e p2 rst vdd 0 wavsti_int2_net
 
 * Hold the P2 booster's capacitor at VDD, as charged, because it has no DC
@@ -33,7 +34,7 @@ Vkeep xnet.xboost2.top xnet.xboost2.bot {vdd}
 Gcmfb 0 cmfbhold value={1e-4*((v(outp) + v(outn))/2 - 0.8)}
 Ccmfb cmfbhold 0 1u
 Rcmfb cmfbhold 0 10meg
-Ecmfb xota.cmfb 0 value={v(pb2) + 0.5*tanh(2*v(cmfbhold))}
+Ecmfb cmfb 0 value={v(pb2) + 0.5*tanh(2*v(cmfbhold))}
 
 * virtual grounds about VCMI, driven from the output servo
 Vtarget target 0 PWL(0 0 {ramp} {side*reach})
