@@ -25,8 +25,9 @@ AMPLIFIER = "m.xota."
 SHORTEST_ANALOG = 0.5e-6
 
 
-def margin(frequency, ratio):
-    """Crossover frequency (Hz) and phase margin (deg) of a return ratio T."""
+def margin(frequency, ratio, least=10):
+    """Crossover frequency (Hz) and phase margin (deg) of a return ratio T,
+    whose magnitude at the lowest frequency must exceed least."""
     frequency = np.asarray(frequency, dtype=float)
     ratio = np.asarray(ratio, dtype=complex)
     if frequency.size < 3 or frequency.size != ratio.size:
@@ -36,7 +37,7 @@ def margin(frequency, ratio):
 
     # check the loop is negative feedback with gain to spare
     magnitude = np.abs(ratio)
-    if magnitude[0] <= 10 or ratio[0].real <= 0 or abs(ratio[0].imag) > ratio[0].real:
+    if magnitude[0] <= least or ratio[0].real <= 0 or abs(ratio[0].imag) > ratio[0].real:
         raise wrdata.BadTable(f"T at {frequency[0]:g} Hz is {ratio[0]:.3g}, not large and positive")
 
     # find the first fall through unity
