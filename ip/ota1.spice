@@ -22,6 +22,12 @@ Xloadn firstn loadgate VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=1 ad=5.8 as=5.
 Xsensep firstp loadgate VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=460 $ about 450 kohm: first-stage gain above 30
 Xsensen firstn loadgate VSS sky130_fd_pr__res_high_po_0p35 W=0.35 L=460 $ matches Xsensep
 
+* Bypass the resistor pair, so that the loads follow the first-stage common
+* mode beyond the pair's own pole. Without them the output common-mode loop
+* kept 46 deg at fast_cold in P1.
+Xleadp firstp loadgate sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ 50 fF, a third of the load gates
+Xleadn firstn loadgate sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ matches Xleadp
+
 * second stage, three times the load current
 Xdrivep OUTP firstp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three times the load, 100 uA for 30 V/us into 1.3 pF
 Xdriven OUTN firstn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches Xdrivep

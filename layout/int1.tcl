@@ -552,7 +552,7 @@ res xzeron 0p69 0.69 2.76 1 {firstn millern VSS} 1.0
 set channel [expr {$devtop + [u 1.5]}]
 set order {OUTN - INP - INN - OUTP - VSS}
 set top [expr {$channel + [height $order] + [u 2.0]}]
-mimrow $top {xmillerp 22 millerp OUTP xmillern 22 millern OUTN}
+mimrow $top {xmillerp 22 millerp OUTP xleadp 5 firstp loadgate xleadn 5 firstn loadgate xmillern 22 millern OUTN}
 # the inputs and outputs as the array's virtual grounds and outputs
 route $channel {INP INN OUTP OUTN CMFB PBIAS PB RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
 finish wavsti_ota1
@@ -688,9 +688,12 @@ foreach {name cell nets} $placements {
     set y [expr {$y + $y2 - $y1 + [u 4.0]}]
 }
 
-# spines, one a net, the loop's four first and apart from the rest
+# Spines, one a net, the loop's four first and apart from the rest. The
+# common-mode control node comes next between quiet nets, because beside the
+# CSBOTN spine it took 4 fF from one input and none from the other.
 set nets [lsort -unique [lmap tap $taps { lindex $tap 0 }]]
-set nets [concat {OUTN vgn vgp OUTP -} [lmap net $nets { if {$net in {OUTN vgn vgp OUTP}} continue; set net }]]
+set first {OUTN vgn vgp OUTP - VDD cmfb pbias -}
+set nets [concat $first [lmap net $nets { if {$net in $first} continue; set net }]]
 set x [expr {$edge + [u 3.0]}]
 set half [u 0.2]
 foreach net $nets {

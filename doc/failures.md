@@ -22,6 +22,8 @@ Each entry gives the symptom, its cause and the fix, for the block where it was 
 
 **CMFB switches above their budget at slow_cold.** The on-resistance sweep gave 61 kohm for a 1 um lvt PMOS switch on VCM, against 50 kohm for the 200 fF switched capacitors in 100 ns. The PMOS switches of the CMFB are now 2 um wide, and 4 um in the output switch, for a worst case of 32 kohm.
 
+**Common-mode loop of OTA1 short of phase margin in P1.** Broken at the gates of the common-mode PMOS (cmfb1, extracted), the loop kept 61.5 deg in P2 but 49.3 deg in P1 at typ and 45.6 deg at fast_cold, with a crossover of 5.6 to 7.2 MHz. Its gain is flat to about 1 MHz and then falls at 40 dB a decade, because the first stage's own common-mode loop, the 450 kohm pair driving the load gates, has its pole in the same range. Halving the sense and switched capacitors lowered the gain but gave only 51 deg at fast_cold. A 50 fF capacitor across each resistor of the pair lets the load gates follow at high frequency, and the margin is now 77 deg or more in both phases at every corner.
+
 ## Quantizer (SAR array, comparator, delay cell)
 
 **Offset of 5.5 mV and hysteresis on a nominal comparator.** The SR latch
@@ -65,6 +67,7 @@ from ground, so the supply current is the comparator's own.
 - At ff, 125 C and 1.6 V (a crossing outside the signoff corners) the input pair had no saturation margin left: its low source-gate voltage put its source only 0.25 V above the first-stage outputs. The first-stage loads and the second-stage drivers are now nfet_01v8_lvt, which lowers the first-stage outputs by about 0.1 V, and the pair keeps at least 0.11 V of margin at every corner and crossing run.
 - The reset switches never closed properly. RST is high from power-up, and a gate booster only charges its capacitor while its input is low, so the boosted gate of the reset switches stayed near VDD and the outputs sat 100 mV below VCM in reset at slow_cold. The reset booster is now clocked by RST and P2 together, so the switches close, boosted, in every P2 of the reset.
 - With mismatch (two fixed-seed samples at typical) V2 left reset as far as 97 mV from zero. The OTA offset, with both inputs tied to VCMI, drove tens of uA of differential current through the output reset switches, and CF2 kept their voltage drop. RST now also shorts the first-stage outputs, which removes the differential drive, and the residue fell to 29 mV, most of it the offset itself.
+- The cmfb2 bench first found the control node at -5 V and the outputs 60 mV below VCM. Its servo was allowed to swing to -5 V, and with the control node below ground the NMOS refresh switch from PB conducted and pulled PB to 0.08 V, so the servo kept falling. The servo is now held between ground and VDD.
 
 ## Integrator 2
 
