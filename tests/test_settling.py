@@ -18,9 +18,15 @@ def staircase(time, ends, tau):
     return value
 
 
-def write_run(path, time, value):
-    rows = [f" {t:.12e} {v:.12e}" for t, v in zip(time, value)]
-    path.write_text(" time v1\n" + "\n".join(rows) + "\n")
+def write_run(path, time, value, common=None):
+    common = np.full_like(time, 0.8) if common is None else common
+    rows = [f" {t:.12e} {v:.12e} {c:.12e}" for t, v, c in zip(time, value, common)]
+    path.write_text(" time v1 vcmout\n" + "\n".join(rows) + "\n")
+
+
+def write_ends(path, short_ends, long_ends):
+    rows = [f" {i} {short:.12e} {long:.12e}" for i, (short, long) in enumerate(zip(short_ends, long_ends))]
+    path.write_text(" window short_end long_end\n" + "\n".join(rows) + "\n")
 
 
 ENDS = 1e-6 + 100e-9 * np.arange(1, 8)
@@ -56,8 +62,7 @@ def test_files_give_the_figure(tmp_path, capsys):
     time = np.linspace(0, 2e-6, 4001)
     write_run(tmp_path / "settle_short.txt", time, staircase(time, ENDS, 20e-9))
     write_run(tmp_path / "settle_long.txt", time, staircase(time, ENDS, 0.1e-9))
-    rows = [f" {i} {end:.12e} {end:.12e}" for i, end in enumerate(ENDS)]
-    (tmp_path / "settle_ends.txt").write_text(" window short_end long_end\n" + "\n".join(rows) + "\n")
+    write_ends(tmp_path / "settle_ends.txt", ENDS, ENDS)
     settling.main(tmp_path)
     printed = capsys.readouterr().out
     figure = float(printed.split("err_pct = ")[1].split()[0])
@@ -77,4 +82,42 @@ def test_missing_run_fails(tmp_path):
     time = np.linspace(0, 2e-6, 101)
     write_run(tmp_path / "settle_short.txt", time, np.zeros_like(time))
     with pytest.raises(wrdata.BadTable):
+        settling.main(tmp_path)
+
+
+def common_mode_run(errors_mv):
+    """Output common mode that sits at 0.8 V plus the given error at each window end."""
+    time = np.linspace(0, 2e-6, 2001)
+    common = np.full_like(time, 0.8)
+    for end, error in zip(ENDS, errors_mv):
+        near = np.abs(time - end) < 20e-9
+        common[near] += error * 1e-3
+    return {"time": time, "v1": np.zeros_like(time), "vcmout": common}
+
+
+def test_common_mode_error_is_read_at_each_window_end():
+    print("common mode 0.8 V with 1 to 7 mV added at the window ends")
+    errors = settling.common_mode_errors(common_mode_run([1, 2, 3, 4, 5, 6, 7]), ENDS)
+    assert errors * 1e3 == pytest.approx([1, 2, 3, 4, 5, 6, 7], abs=1e-6)
+
+
+def test_worst_common_mode_error_of_either_sign_is_the_figure(tmp_path, capsys):
+    print("one large common-mode error of each sign, in both orders, in mV")
+    for errors_mv in ([0.5, -3.0, 1.0, 0, 0, 0, 0], [3.0, -0.5, -1.0, 0, 0, 0, 0]):
+        run = common_mode_run(errors_mv)
+        write_run(tmp_path / "settle_short.txt", run["time"], run["v1"], run["vcmout"])
+        write_run(tmp_path / "settle_long.txt", run["time"], run["v1"])
+        write_ends(tmp_path / "settle_ends.txt", ENDS, ENDS)
+        settling.main(tmp_path)
+        printed = capsys.readouterr().out
+        assert float(printed.split("cm_err_mv = ")[1].split()[0]) == pytest.approx(3.0, rel=1e-6)
+
+
+def test_missing_common_mode_fails(tmp_path):
+    print("a short run without the common mode")
+    time = np.linspace(0, 2e-6, 101)
+    (tmp_path / "settle_short.txt").write_text(" time v1\n" + "\n".join(f" {x:.12e} 0" for x in time) + "\n")
+    write_run(tmp_path / "settle_long.txt", time, np.zeros_like(time))
+    write_ends(tmp_path / "settle_ends.txt", ENDS, ENDS)
+    with pytest.raises(wrdata.BadTable, match="vcmout"):
         settling.main(tmp_path)
