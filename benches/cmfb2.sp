@@ -86,7 +86,9 @@ foreach configuration 2 1
   op
   let level = v(cmfbgate)
   let common = (v(outp) + v(outn))/2
+  let offset = (v(cmfbgate) - v(pb2))*1000
   echo "p{$configuration}: control node $&level V, output common mode $&common V"
+  echo "p{$configuration}: control node $&offset mV from its nominal level"
   ac dec 40 1k 1g
   let tv = -v(cmfbsense)/v(cmfbgate)
   set voltage_plot = $curplot
