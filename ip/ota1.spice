@@ -31,9 +31,9 @@ Xleadn firstn loadgate sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ matches Xleadp
 * second stage, three times the load current
 Xdrivep OUTP firstp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three times the load, 100 uA for 30 V/us into 1.3 pF
 Xdriven OUTN firstn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches Xdrivep
-Xfixedp OUTP pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ with the CMFB half, balances the second-stage NMOS at the nominal control level
-Xfixedn OUTN pbias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches Xfixedp
-Xtrimp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ the CMFB half
+Xfixedp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=76 L=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ with Xtrimp, balances the second-stage NMOS at the nominal control level
+Xfixedn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=76 L=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ matches Xfixedp
+Xtrimp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ under CMFB like Xfixedp, so a current mismatch moves the control node and the output common mode less
 Xtrimn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches Xtrimp
 
 * Miller compensation with nulling resistor
@@ -48,8 +48,9 @@ Xmillern millern OUTN sky130_fd_pr__cap_mim_m3_1 W=22 L=22 $ matches Xmillerp
 Xrstfirst firstp RST firstn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few kohm against 450 kohm loads
 .ends wavsti_ota1
 
-* Common-mode feedback of OTA1. CMFB drives the gates of Xtrimp and Xtrimn,
-* and PBIAS, the amplifier's local bias, is the control node's nominal level.
+* Common-mode feedback of OTA1. CMFB drives the gates of the second-stage
+* PMOS, and PBIAS, the amplifier's local bias, is the control node's nominal
+* level.
 .subckt wavsti_cmfb1 OUTP OUTN CMFB VCM PBIAS P1 P2 RST VDD VSS
 
 * make the phase complements

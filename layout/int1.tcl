@@ -495,15 +495,17 @@ finish wavsti_int1_array
 begin wavsti_ota1
 
 # Second-stage sources, tail and input pair, interleaved about the pair's
-# centre so that each matched pair shares its centroid. The pair's drains
-# take the stripe away from the gate's stub.
+# centre so that each matched pair shares its centroid. The drains of the
+# pair and of the second-stage PMOS take the stripe away from the gate's stub,
+# because beside the stub the output's stripe rises further on the OUTP side
+# and coupled it 8 fF more than OUTN to the control node.
 foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 8 1 1 [list $net CMFB VDD VDD]
+    mos ${name}_$unit($name) pl 8 1 1 [list VDD CMFB $net VDD]
 }
 foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 10 1 1 [list $net PBIAS VDD VDD]
+    mos ${name}_$unit($name) pl 9.5 1 1 [list VDD CMFB $net VDD]
 }
 foreach i {1 2 3 4} { mos xtail_$i pl 12 1 1 {source PBIAS VDD VDD} }
 foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
@@ -518,11 +520,11 @@ foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp 
 foreach i {5 6 7 8} { mos xtail_$i pl 12 1 1 {source PBIAS VDD VDD} }
 foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 10 1 1 [list $net PBIAS VDD VDD]
+    mos ${name}_$unit($name) pl 9.5 1 1 [list VDD CMFB $net VDD]
 }
 foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 8 1 1 [list $net CMFB VDD VDD]
+    mos ${name}_$unit($name) pl 8 1 1 [list VDD CMFB $net VDD]
 }
 mos xrefp pl 2 2 1 {refn PB VDD VDD}
 
@@ -550,7 +552,9 @@ res xzerop 0p69 0.69 2.76 1 {firstp millerp VSS} 1.0
 res xzeron 0p69 0.69 2.76 1 {firstn millern VSS} 1.0
 
 set channel [expr {$devtop + [u 1.5]}]
-set order {OUTN - INP - INN - OUTP - VSS}
+# The control node's track lies between quiet ones and away from OUTP, so
+# that both outputs couple to it alike.
+set order {OUTN - INP - INN - OUTP - VSS source VDD CMFB PBIAS}
 set top [expr {$channel + [height $order] + [u 2.0]}]
 mimrow $top {xmillerp 22 millerp OUTP xleadp 5 firstp loadgate xleadn 5 firstn loadgate xmillern 22 millern OUTN}
 # the inputs and outputs as the array's virtual grounds and outputs

@@ -24,6 +24,8 @@ Each entry gives the symptom, its cause and the fix, for the block where it was 
 
 **Common-mode loop of OTA1 short of phase margin in P1.** Broken at the gates of the common-mode PMOS (cmfb1, extracted), the loop kept 61.5 deg in P2 but 49.3 deg in P1 at typ and 45.6 deg at fast_cold, with a crossover of 5.6 to 7.2 MHz. Its gain is flat to about 1 MHz and then falls at 40 dB a decade, because the first stage's own common-mode loop, the 450 kohm pair driving the load gates, has its pole in the same range. Halving the sense and switched capacitors lowered the gain but gave only 51 deg at fast_cold. A 50 fF capacitor across each resistor of the pair lets the load gates follow at high frequency, and the margin is now 77 deg or more in both phases at every corner.
 
+**Output common mode 9 to 12 mV above VCM in the settling run.** At typ the output common mode sat 9.3 to 12.3 mV above VCM at the ends of the P4 windows. Three causes added up. The switched-capacitor CMFB holds the sense capacitors at the drop between PBIAS and VCM, so the outputs move by exactly the control-node shift that balances the second-stage currents, which was 4 to 14 mV over the corners with only Xtrimp and Xtrimn under control. Xfixedp and Xfixedn now take the control node too, which more than doubles the control gain, and are 76 um wide, which centres the shift (-1.4 to 3.8 mV). The drawn OTA also coupled OUTP 4 fF more than OUTN to the control node, which made the common mode follow V1 by about 4 mV a volt. The PMOS gate stubs ran beside the drain stripes, which rise 6 um further to the OUTP track than to the OUTN track. The drains now take the far stripe, and the two couplings differ by 0.5 fF.
+
 ## Quantizer (SAR array, comparator, delay cell)
 
 **Offset of 5.5 mV and hysteresis on a nominal comparator.** The SR latch
