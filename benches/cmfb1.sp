@@ -33,7 +33,7 @@ Vboot2 boot2 0 {phase == 2 ? boot : 0}
 
 * amplifier and its common-mode feedback, joined through the probe
 Xota vgn vgp outp outn cmfbgate pbias pb rst vdd 0 wavsti_ota1
-Xcmfb outp outn cmfbsense vcm pbias p1 p2 rst vdd 0 wavsti_cmfb1
+Xcmfb outp outn cmfbsense vcm pbias p1 p1e p2 rst vdd 0 wavsti_cmfb1
 Vprobe cmfbgate cmfbsense dc 0 ac {acv}
 Iprobe 0 cmfbsense dc 0 ac {aci}
 

@@ -39,7 +39,7 @@ Vboot2 boot2 0 {phase == 2 ? boot : 0}
 
 * amplifier, its common-mode control held at DC by the servo
 Xota vgn vgp outpa outna cmfb pbias pb rst vdd 0 wavsti_ota1
-Xcmfb outpa outna cmfb vcm pbias p1 p2 rst vdd 0 wavsti_cmfb1
+Xcmfb outpa outna cmfb vcm pbias p1 p1e p2 rst vdd 0 wavsti_cmfb1
 Eservo hold 0 value={max(-5, min(5, 1.0 + 1000*((v(outpa) + v(outna))/2 - 0.8)))}
 Rhold hold cmfb 1e9
 

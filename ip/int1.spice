@@ -4,7 +4,7 @@
 
 * amplifier, with vgp the virtual ground that faces OUTP through CF
 Xota vgn vgp OUTP OUTN cmfb pbias PB RST VDD VSS wavsti_ota1
-Xcmfb OUTP OUTN cmfb VCM pbias P1 P2 RST VDD VSS wavsti_cmfb1
+Xcmfb OUTP OUTN cmfb VCM pbias P1 P1E P2 RST VDD VSS wavsti_cmfb1
 
 * capacitors and their switches
 Xarray vgp vgn OUTP OUTN csbotp csbotn VREFP VREFN VCM VCMI P1E P2 P3E P3DP P3DN P4 gatep2 gatep4 RST VDD VSS wavsti_int1_array

@@ -31,8 +31,8 @@ Xleadn firstn loadgate sky130_fd_pr__cap_mim_m3_1 W=5 L=5 $ matches Xleadp
 * second stage, three times the load current
 Xdrivep OUTP firstp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ three times the load, 100 uA for 30 V/us into 1.3 pF
 Xdriven OUTN firstn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=60 L=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ matches Xdrivep
-Xfixedp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=76 L=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ with Xtrimp, balances the second-stage NMOS at the nominal control level
-Xfixedn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=76 L=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ matches Xfixedp
+Xfixedp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=74 L=1 ad=21.46 as=21.46 pd=148.58 ps=148.58 $ with Xtrimp, balances the second-stage NMOS at the nominal control level
+Xfixedn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=74 L=1 ad=21.46 as=21.46 pd=148.58 ps=148.58 $ matches Xfixedp
 Xtrimp OUTP cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ under CMFB like Xfixedp, so a current mismatch moves the control node and the output common mode less
 Xtrimn OUTN cmfb VDD VDD sky130_fd_pr__pfet_01v8_lvt W=64 L=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches Xtrimp
 
@@ -51,11 +51,13 @@ Xrstfirst firstp RST firstn VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 * Common-mode feedback of OTA1. CMFB drives the gates of the second-stage
 * PMOS, and PBIAS, the amplifier's local bias, is the control node's nominal
 * level.
-.subckt wavsti_cmfb1 OUTP OUTN CMFB VCM PBIAS P1 P2 RST VDD VSS
+.subckt wavsti_cmfb1 OUTP OUTN CMFB VCM PBIAS P1 P1E P2 RST VDD VSS
 
 * make the phase complements
 Xp1bp p1b P1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 Xp1bn p1b P1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xp1ebp p1eb P1E VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+Xp1ebn p1eb P1E VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrefreshp1 refreshmid P2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum NOR
 Xrefreshp2 refreshb RST refreshmid VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrefreshn1 refreshb P2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -80,11 +82,16 @@ Xoutpp swoutp p1b OUTP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.1
 Xoutpn swoutp P1 OUTP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lower half of the output range
 Xoutnp swoutn p1b OUTN VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as Xoutpp
 Xoutnn swoutn P1 OUTN VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as Xoutpn
-Xctrlp swctrlp p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
-Xctrln swctrln p1b cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
+
+* Release the control node first, on P1E. The output switches open earlier on
+* the P1 edge because of their lower source voltage, and their charge reached
+* the control node through the switched capacitors while Xctrlp still
+* conducted, 4 mV of output common mode at typ and 7 mV at slow_cold.
+Xctrlp swctrlp p1eb cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
+Xctrln swctrln p1eb cmfb VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp
 
 * reset: outputs to VCM, control node to its nominal level
-Xrstoutp OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reset only, about 8 kohm
-Xrstoutn OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrstoutp
+Xrstoutp OUTP rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the second stage's current mismatch held the outputs 50 mV above VCM at slow_cold through 2 um
+Xrstoutn OUTN rstb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as Xrstoutp
 Xrstcmfb cmfb rstb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset only
 .ends wavsti_cmfb1

@@ -505,7 +505,7 @@ foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP 
 }
 foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 9.5 1 1 [list VDD CMFB $net VDD]
+    mos ${name}_$unit($name) pl 9.25 1 1 [list VDD CMFB $net VDD]
 }
 foreach i {1 2 3 4} { mos xtail_$i pl 12 1 1 {source PBIAS VDD VDD} }
 foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp firstp INP} {
@@ -520,7 +520,7 @@ foreach {name drain gate} {xinp firstp INP xinn firstn INN xinn firstn INN xinp 
 foreach i {5 6 7 8} { mos xtail_$i pl 12 1 1 {source PBIAS VDD VDD} }
 foreach {name net} {xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP xfixedp OUTP xfixedn OUTN xfixedn OUTN xfixedp OUTP} {
     incr unit($name)
-    mos ${name}_$unit($name) pl 9.5 1 1 [list VDD CMFB $net VDD]
+    mos ${name}_$unit($name) pl 9.25 1 1 [list VDD CMFB $net VDD]
 }
 foreach {name net} {xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP xtrimp OUTP xtrimn OUTN xtrimn OUTN xtrimp OUTP} {
     incr unit($name)
@@ -568,23 +568,25 @@ begin wavsti_cmfb1
 
 # switches, each side mirrored about the middle
 mos xrstcmfb pl 1 0.35 1 {CMFB rstb PBIAS VDD}
-mos xrstoutp pl 2 0.35 1 {OUTP rstb VCM VDD}
-mos xctrlp pl 2 0.35 1 {swctrlp p1b CMFB VDD}
+mos xrstoutp pl 16 0.35 1 {OUTP rstb VCM VDD}
+mos xctrlp pl 2 0.35 1 {swctrlp p1eb CMFB VDD}
 mos xrefpbp pl 2 0.35 1 {swctrlp refreshb PBIAS VDD}
 mos xrefvcmp pl 2 0.35 1 {swoutp refreshb VCM VDD}
 mos xoutpp pl 4 0.35 1 {swoutp p1b OUTP VDD}
 mos xoutnp pl 4 0.35 1 {swoutn p1b OUTN VDD}
 mos xrefvcmn pl 2 0.35 1 {swoutn refreshb VCM VDD}
 mos xrefpbn pl 2 0.35 1 {swctrln refreshb PBIAS VDD}
-mos xctrln pl 2 0.35 1 {swctrln p1b CMFB VDD}
-mos xrstoutn pl 2 0.35 1 {OUTN rstb VCM VDD}
+mos xctrln pl 2 0.35 1 {swctrln p1eb CMFB VDD}
+mos xrstoutn pl 16 0.35 1 {OUTN rstb VCM VDD}
 
 # phase logic
 mos xp1bp p 1 0.15 1 {p1b P1 VDD VDD}
+mos xp1ebp p 1 0.15 1 {p1eb P1E VDD VDD}
 mos xrefreshp1 p 1 0.15 1 {refreshmid P2 VDD VDD}
 mos xrefreshp2 p 1 0.15 1 {refreshb RST refreshmid VDD}
 mos xrstbp p 1 0.15 1 {rstb RST VDD VDD}
 mos xp1bn n 0.5 0.15 1 {p1b P1 VSS VSS}
+mos xp1ebn n 0.5 0.15 1 {p1eb P1E VSS VSS}
 mos xrefreshn1 n 0.5 0.15 1 {refreshb P2 VSS VSS}
 mos xrefreshn2 n 0.5 0.15 1 {refreshb RST VSS VSS}
 mos xrstbn n 0.5 0.15 1 {rstb RST VSS VSS}
@@ -596,7 +598,7 @@ set channel [expr {$devtop + [u 1.5]}]
 set order {OUTP - CMFB - OUTN}
 set top [expr {$channel + [height $order] + [u 2.0]}]
 mimrow $top {xsensecp 10 CMFB OUTP xswitchcp 10 swctrlp swoutp xswitchcn 10 swctrln swoutn xsensecn 10 CMFB OUTN}
-route $channel {OUTP OUTN CMFB VCM PBIAS P1 P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
+route $channel {OUTP OUTN CMFB VCM PBIAS P1 P1E P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
 finish wavsti_cmfb1
 
 
@@ -659,7 +661,7 @@ set placements {
         VREFP VREFP VREFN VREFN VCM VCM VCMI VCMI P1E P1E P2 P2 P3E P3E P3DP P3DP P3DN P3DN
         P4 P4 GATEP2 gatep2 GATEP4 gatep4 RST RST VDD VDD VSS VSS}
     xota wavsti_ota1 {INP vgn INN vgp OUTP OUTP OUTN OUTN CMFB cmfb PBIAS pbias PB PB RST RST VDD VDD VSS VSS}
-    xcmfb wavsti_cmfb1 {OUTP OUTP OUTN OUTN CMFB cmfb VCM VCM PBIAS pbias P1 P1 P2 P2 RST RST VDD VDD VSS VSS}
+    xcmfb wavsti_cmfb1 {OUTP OUTP OUTN OUTN CMFB cmfb VCM VCM PBIAS pbias P1 P1 P1E P1E P2 P2 RST RST VDD VDD VSS VSS}
     xsamplep wavsti_swboot {IN INP OUT csbotp CK P1 VDD VDD VSS VSS}
     xsamplen wavsti_swboot {IN INN OUT csbotn CK P1 VDD VDD VSS VSS}
     xboostp2 wavsti_boost {CK P2 G gatep2 VCM VCM VDD VDD VSS VSS}

@@ -35,7 +35,7 @@ Vtest test 0 dc 0 ac 1
 Einp inp vgn test 0 0.5
 Einn inn vgp test 0 -0.5
 Xota inp inn outp outn cmfb pbias pb rst vdd 0 wavsti_ota1
-Xcmfb outp outn cmfb vcm pbias p1 p2 rst vdd 0 wavsti_cmfb1
+Xcmfb outp outn cmfb vcm pbias p1 p1 p2 rst vdd 0 wavsti_cmfb1
 
 * common-mode control node, servo as in ota1_transfer.sp
 Gcmfb 0 cmfbhold value={1e-4*((v(outp) + v(outn))/2 - 0.8)}

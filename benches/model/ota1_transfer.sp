@@ -37,7 +37,7 @@ Vboot2 boot2 0 {boot}
 * the control node stays within 0.5 V of its nominal level, because an
 * operating point of OTA2 was found with it at -4.7 V.
 Xota vgn vgp outp outn cmfb pbias pb rst vdd 0 wavsti_ota1
-Xcmfb outp outn cmfb vcm pbias p1 p2 rst vdd 0 wavsti_cmfb1
+Xcmfb outp outn cmfb vcm pbias p1 p1e p2 rst vdd 0 wavsti_cmfb1
 Gcmfb 0 cmfbhold value={1e-4*((v(outp) + v(outn))/2 - 0.8)}
 Ccmfb cmfbhold 0 1u
 Rcmfb cmfbhold 0 10meg
