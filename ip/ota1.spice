@@ -66,12 +66,12 @@ Xrstbp rstb RST VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 Xrstbn rstb RST VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * sense capacitors from the outputs to the control node
-Xsensecp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, a third of the control node
-Xsensecn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matches Xsensecp
+Xsensecp cmfb OUTP sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ 400 fF: charge from the switches moves the output common mode half as far as with 200 fF
+Xsensecn cmfb OUTN sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ matches Xsensecp
 
 * switched capacitors, charged to the nominal drop in P2 and in reset
-Xswitchcp swctrlp swoutp sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ 200 fF, a fifth of the error per sample
-Xswitchcn swctrln swoutn sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ matches Xswitchcp
+Xswitchcp swctrlp swoutp sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ as Xsensecp, which removes about half of a reset error each sample
+Xswitchcn swctrln swoutn sky130_fd_pr__cap_mim_m3_1 W=14 L=14 $ matches Xswitchcp
 Xrefvcmp swoutp refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 32 kohm worst at slow_cold
 Xrefvcmn swoutn refreshb VCM VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xrefvcmp
 Xrefpbp swctrlp refreshb pbias VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as Xrefvcmp

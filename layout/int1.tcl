@@ -597,7 +597,7 @@ flush_well
 set channel [expr {$devtop + [u 1.5]}]
 set order {OUTP - CMFB - OUTN}
 set top [expr {$channel + [height $order] + [u 2.0]}]
-mimrow $top {xsensecp 10 CMFB OUTP xswitchcp 10 swctrlp swoutp xswitchcn 10 swctrln swoutn xsensecn 10 CMFB OUTN}
+mimrow $top {xsensecp 14 CMFB OUTP xswitchcp 14 swctrlp swoutp xswitchcn 14 swctrln swoutn xsensecn 14 CMFB OUTN}
 route $channel {OUTP OUTN CMFB VCM PBIAS P1 P1E P2 RST VDD VSS} [expr {$cursor + [u 2.0]}] $order
 finish wavsti_cmfb1
 

@@ -129,16 +129,18 @@ Integrator 1 is drawn; the other blocks are simulated from their schematics.
 `make layout` runs `layout/int1.tcl` in Magic, which places the kit's device
 generators and joins them with straight wires, and writes every cell into
 `build/layout/wavsti_int1.gds`. `make netlists` extracts them (capacitance
-only), and `signoff/wavsti.toml` simulates the extracted OTA1, array and
-integrator in pm1, settle and the dc runs. The modulator's own level is not a
+only), and `signoff/wavsti.toml` simulates the extracted OTA1, its
+common-mode feedback, the array and the integrator in pm1, cmfb1, settle and
+the dc runs. The modulator's own level is not a
 listed cell: the dc deck includes it, so that each block below it comes in
 as listed, integrator 1 as extracted. `doc/int1_layout.png` shows the top
 cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
 |---|---|---|
-| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 110 780 |
-| `wavsti_ota1` | OTA1 | 25 895 |
+| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 112 330 |
+| `wavsti_ota1` | OTA1 | 18 809 |
+| `wavsti_cmfb1` | OTA1's switched-capacitor common-mode feedback and output reset switches | 3 147 |
 | `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 21 560 |
 | `wavsti_swboot` | bootstrapped input switch, placed twice | 1 647 |
 | `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 415 |
@@ -154,11 +156,14 @@ its own p-well inside a deep n-well, and the n-well ring over the deep
 n-well's edge is tied to VDD.
 
 In OTA1 the input pair is interleaved ABBA twice about the mirror diode, the
-tail is split into two groups of four on either side of it, and the fixed and
-common-mode halves of the second-stage sources, the first-stage loads and the
-second-stage drivers are each interleaved ABBA, so that every matched pair
-shares its centroid along the row. The pair's drains take the stripe away
-from its gate's wire. In each channel the virtual grounds lie next to each
+tail is split into two groups of four on either side of it, and the two
+groups of second-stage sources, the first-stage loads and the second-stage
+drivers are each interleaved ABBA, so that every matched pair shares its
+centroid along the row. The drains of the pair and of the second-stage
+sources take the stripe away from the gate's wire, so OUTP and OUTN couple
+alike to the common-mode control node. The common-mode feedback is a leaf of
+its own, `wavsti_cmfb1`, joined to OTA1 at the outputs, the control node and
+the local bias in the top cell, where the cmfb1 bench breaks its loop. In each channel the virtual grounds lie next to each
 other and to the output that their CF faces, one empty track apart, and the
 spines of these four nets stand together, apart from the rest, so that both
 halves couple alike. In the array's channel the top plates of CS and CD
@@ -196,7 +201,7 @@ smaller; the differential step is unchanged to first order.
 
 ### Verification
 
-All five cells pass the kit's KLayout DRC deck and Magic's full rules with no
+All six cells pass the kit's KLayout DRC deck and Magic's full rules with no
 error, and netgen LVS matches each of them; the planted crossing of the
 virtual grounds at OTA1's inputs (`tests/faults/int1_crossed_inputs.patch`)
 fails LVS of the top cell. Areas are the bounding boxes that LVS reports.
