@@ -138,9 +138,9 @@ cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
 |---|---|---|
-| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 112 330 |
+| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 113 550 |
 | `wavsti_ota1` | OTA1 | 18 809 |
-| `wavsti_cmfb1` | OTA1's switched-capacitor common-mode feedback and output reset switches | 3 147 |
+| `wavsti_cmfb1` | OTA1's switched-capacitor common-mode feedback and output reset switches | 4 195 |
 | `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 21 560 |
 | `wavsti_swboot` | bootstrapped input switch, placed twice | 1 647 |
 | `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 415 |

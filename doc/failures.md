@@ -28,6 +28,8 @@ Each entry gives the symptom, its cause and the fix, for the block where it was 
 
 **Output common mode still 4 to 15 mV high after the balance.** With the control gain raised and the couplings evened, the settling run still read 4.5 mV at typ and 15 mV at slow_cold. Ten-sample runs showed two parts. In reset the second stage's current mismatch flowed through the 2 um output reset switches, which held the outputs 50 mV above VCM at slow_cold, and the sense capacitors kept that error, which the switched capacitors removed at only about 45 % a sample. The output reset switches are now 16 um wide, and the outputs sit 13 mV above VCM in reset. The rest was charge from the output-side switches at the end of P1. With their source at 0.8 V against the control side's 1.2 V, they open first on the same edge, and their charge reached the control node through the switched capacitors while the control-side switches still conducted. The control-side switches now take P1E, which falls 3.5 ns before P1, and the steady common mode fell from 5.3 to 1.0 mV at typ and from 10.7 to 3.7 mV at slow_cold. Narrowing the refresh switch on PBIAS changed it by less than 1 mV.
 
+**Common mode 6.0 mV above VCM at slow_cold after the ordering fix.** Only slow_cold still missed, by its control-node shift (2.8 mV) and a slow recovery from reset, while slow_hot sat 4.5 mV below VCM, so no width of the fixed PMOS served both. Doubling the switched capacitors alone made the recovery faster but moved typ to -4.8 mV. Doubling the sense capacitors as well halves the output shift that any charge on the control node causes, and in ten-sample runs the measured sample then read -3.9 to 4.6 mV over the four corners.
+
 ## Quantizer (SAR array, comparator, delay cell)
 
 **Offset of 5.5 mV and hysteresis on a nominal comparator.** The SR latch
