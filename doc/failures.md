@@ -24,7 +24,7 @@ Each entry gives the symptom, its cause and the fix, for the block where it was 
 
 **Common-mode loop of OTA1 short of phase margin in P1.** Broken at the gates of the common-mode PMOS (cmfb1, extracted), the loop kept 61.5 deg in P2 but 49.3 deg in P1 at typ and 45.6 deg at fast_cold, with a crossover of 5.6 to 7.2 MHz. Its gain is flat to about 1 MHz and then falls at 40 dB a decade, because the first stage's own common-mode loop, the 450 kohm pair driving the load gates, has its pole in the same range. Halving the sense and switched capacitors lowered the gain but gave only 51 deg at fast_cold. A 50 fF capacitor across each resistor of the pair lets the load gates follow at high frequency, and the margin is now 77 deg or more in both phases at every corner.
 
-**Output common mode 9 to 12 mV above VCM in the settling run.** At typ the output common mode sat 9.3 to 12.3 mV above VCM at the ends of the P4 windows. Three causes added up. The switched-capacitor CMFB holds the sense capacitors at the drop between PBIAS and VCM, so the outputs move by exactly the control-node shift that balances the second-stage currents, which was 4 to 14 mV over the corners with only Xtrimp and Xtrimn under control. Xfixedp and Xfixedn now take the control node too, which more than doubles the control gain, and are 76 um wide, which centres the shift (-1.4 to 3.8 mV). The drawn OTA also coupled OUTP 4 fF more than OUTN to the control node, which made the common mode follow V1 by about 4 mV a volt. The PMOS gate stubs ran beside the drain stripes, which rise 6 um further to the OUTP track than to the OUTN track. The drains now take the far stripe, and the two couplings differ by 0.5 fF.
+**Output common mode 9 to 12 mV above VCM in the settling run.** At typ the output common mode sat 9.3 to 12.3 mV above VCM at the ends of the P4 windows. Two causes were found first. The switched-capacitor CMFB holds the sense capacitors at the drop between PBIAS and VCM, so the outputs move by exactly the control-node shift that balances the second-stage currents, which was 4 to 14 mV over the corners with only Xtrimp and Xtrimn under control. Xfixedp and Xfixedn now take the control node too, which more than doubles the control gain, and are 76 um wide, which centres the shift (-1.4 to 3.8 mV). The drawn OTA also coupled OUTP 4 fF more than OUTN to the control node, which made the common mode follow V1 by about 4 mV a volt. The PMOS gate stubs ran beside the drain stripes, which rise 6 um further to the OUTP track than to the OUTN track. The drains now take the far stripe, and the two couplings differ by 0.5 fF.
 
 **Output common mode still 4 to 15 mV high after the balance.** With the control gain raised and the couplings evened, the settling run still read 4.5 mV at typ and 15 mV at slow_cold. Ten-sample runs showed two parts. In reset the second stage's current mismatch flowed through the 2 um output reset switches, which held the outputs 50 mV above VCM at slow_cold, and the sense capacitors kept that error, which the switched capacitors removed at only about 45 % a sample. The output reset switches are now 16 um wide, and the outputs sit 13 mV above VCM in reset. The rest was charge from the output-side switches at the end of P1. With their source at 0.8 V against the control side's 1.2 V, they open first on the same edge, and their charge reached the control node through the switched capacitors while the control-side switches still conducted. The control-side switches now take P1E, which falls 3.5 ns before P1, and the steady common mode fell from 5.3 to 1.0 mV at typ and from 10.7 to 3.7 mV at slow_cold. Narrowing the refresh switch on PBIAS changed it by less than 1 mV.
 
