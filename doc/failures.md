@@ -22,6 +22,14 @@ Each entry gives the symptom, its cause and the fix, for the block where it was 
 
 **CMFB switches above their budget at slow_cold.** The on-resistance sweep gave 61 kohm for a 1 um lvt PMOS switch on VCM, against 50 kohm for the 200 fF switched capacitors in 100 ns. The PMOS switches of the CMFB are now 2 um wide, and 4 um in the output switch, for a worst case of 32 kohm.
 
+**Common-mode loop of OTA1 short of phase margin in P1.** Broken at the gates of the common-mode PMOS (cmfb1, extracted), the loop kept 61.5 deg in P2 but 49.3 deg in P1 at typ and 45.6 deg at fast_cold, with a crossover of 5.6 to 7.2 MHz. Its gain is flat to about 1 MHz and then falls at 40 dB a decade, because the first stage's own common-mode loop, the 450 kohm pair driving the load gates, has its pole in the same range. Halving the sense and switched capacitors lowered the gain but gave only 51 deg at fast_cold. A 50 fF capacitor across each resistor of the pair lets the load gates follow at high frequency, and the margin is now 77 deg or more in both phases at every corner.
+
+**Output common mode 9 to 12 mV above VCM in the settling run.** At typ the output common mode sat 9.3 to 12.3 mV above VCM at the ends of the P4 windows. Two causes were found first. The switched-capacitor CMFB holds the sense capacitors at the drop between PBIAS and VCM, so the outputs move by exactly the control-node shift that balances the second-stage currents, which was 4 to 14 mV over the corners with only Xtrimp and Xtrimn under control. Xfixedp and Xfixedn now take the control node too, which more than doubles the control gain, and are 76 um wide, which centres the shift (-1.4 to 3.8 mV). The drawn OTA also coupled OUTP 4 fF more than OUTN to the control node, which made the common mode follow V1 by about 4 mV a volt. The PMOS gate stubs ran beside the drain stripes, which rise 6 um further to the OUTP track than to the OUTN track. The drains now take the far stripe, and the two couplings differ by 0.5 fF.
+
+**Output common mode still 4 to 15 mV high after the balance.** With the control gain raised and the couplings evened, the settling run still read 4.5 mV at typ and 15 mV at slow_cold. Ten-sample runs showed two parts. In reset the second stage's current mismatch flowed through the 2 um output reset switches, which held the outputs 50 mV above VCM at slow_cold, and the sense capacitors kept that error, which the switched capacitors removed at only about 45 % a sample. The output reset switches are now 16 um wide, and the outputs sit 13 mV above VCM in reset. The rest was charge from the output-side switches at the end of P1. With their source at 0.8 V against the control side's 1.2 V, they open first on the same edge, and their charge reached the control node through the switched capacitors while the control-side switches still conducted. The control-side switches now take P1E, which falls 3.5 ns before P1, and the steady common mode fell from 5.3 to 1.0 mV at typ and from 10.7 to 3.7 mV at slow_cold. Narrowing the refresh switch on PBIAS changed it by less than 1 mV.
+
+**Common mode 6.0 mV above VCM at slow_cold after the ordering fix.** Only slow_cold still missed, by its control-node shift (2.8 mV) and a slow recovery from reset, while slow_hot sat 4.5 mV below VCM, so no width of the fixed PMOS served both. Doubling the switched capacitors alone made the recovery faster but moved typ to -4.8 mV. Doubling the sense capacitors as well halves the output shift that any charge on the control node causes, and in ten-sample runs the measured sample then read -3.9 to 4.6 mV over the four corners.
+
 ## Quantizer (SAR array, comparator, delay cell)
 
 **Offset of 5.5 mV and hysteresis on a nominal comparator.** The SR latch
@@ -77,6 +85,7 @@ cmp_offset.
 - At ff, 125 C and 1.6 V (a crossing outside the signoff corners) the input pair had no saturation margin left: its low source-gate voltage put its source only 0.25 V above the first-stage outputs. The first-stage loads and the second-stage drivers are now nfet_01v8_lvt, which lowers the first-stage outputs by about 0.1 V, and the pair keeps at least 0.11 V of margin at every corner and crossing run.
 - The reset switches never closed properly. RST is high from power-up, and a gate booster only charges its capacitor while its input is low, so the boosted gate of the reset switches stayed near VDD and the outputs sat 100 mV below VCM in reset at slow_cold. The reset booster is now clocked by RST and P2 together, so the switches close, boosted, in every P2 of the reset.
 - With mismatch (two fixed-seed samples at typical) V2 left reset as far as 97 mV from zero. The OTA offset, with both inputs tied to VCMI, drove tens of uA of differential current through the output reset switches, and CF2 kept their voltage drop. RST now also shorts the first-stage outputs, which removes the differential drive, and the residue fell to 29 mV, most of it the offset itself.
+- The cmfb2 bench first found the control node at -5 V and the outputs 60 mV below VCM. Its servo was allowed to swing to -5 V, and with the control node below ground the NMOS refresh switch from PB conducted and pulled PB to 0.08 V, so the servo kept falling. The servo is now held between ground and VDD.
 
 ## Integrator 2
 
