@@ -141,7 +141,7 @@ cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
 |---|---|---|
-| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 113 550 |
+| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 115 970 |
 | `wavsti_ota1` | OTA1 | 18 809 |
 | `wavsti_cmfb1` | OTA1's switched-capacitor common-mode feedback and output reset switches | 4 195 |
 | `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 21 560 |
