@@ -4,6 +4,7 @@ CONFIG   := signoff/wavsti.toml
 CONFIGS  := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 SINE     := benches/sine.toml
 COSIM    := build/cosim/wavsti_cosim.so
+CLOCK    := build/cosim/wavsti_clock.txt
 RTL      := rtl/wavsti_ctrl.sv
 WRAPPER  := benches/cosim/wavsti_cosim.v
 RUNS     := build/signoff/wavsti.sim
@@ -14,8 +15,8 @@ MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 all: cosim
 
-# Control logic as a shared library for d_cosim
-cosim: $(COSIM)
+# Control logic as a shared library for d_cosim, and its clock and reset
+cosim: $(COSIM) $(CLOCK)
 
 # Without --x-initial-edge the model's flops keep their start value of 0
 # until the first clock edge applies the reset, and P2 glitches low for
@@ -24,6 +25,10 @@ $(COSIM): $(RTL) $(WRAPPER)
 	rm -rf build/cosim && mkdir -p build/cosim
 	cd build/cosim && ngspice -b -q vlnggen -- --timescale 1ns/1ps --x-initial-edge $(abspath $(RTL)) $(abspath $(WRAPPER)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
 	test -f $@ || { cat build/cosim/vlnggen.log; exit 1; }
+
+# The sine deck, the longest, stops at 1131.25 us.
+$(CLOCK): benches/cosim/clock.py $(COSIM)
+	python3 benches/cosim/clock.py 1135 > $@
 
 # Control logic against its model, with late and missing decisions
 logic:

@@ -11,9 +11,6 @@
 .include ../ip/phases.spice
 .include ../ip/wavsti.spice
 
-.param tick = 97.65625n
-.param sample = {16*tick}
-
 * supply
 VDD vdd 0 {vdd}
 
@@ -31,16 +28,14 @@ RCM cm_s vcm 50
 VCMI cmi_s 0 0.5
 RCMI cmi_s vcmi 50
 
-* clock and reset, 50 ohm with 1 ns edges
-VCLK clk_s 0 pulse(0 {vdd} 0 1n 1n {tick/2 - 1n} {tick})
-RCLK clk_s clk 50
-CCLK clk 0 20f
-VRST rst_s 0 pwl(0 0 20u 0 20.001u {vdd})
-RRST rst_s rstn 50
-CRST rstn 0 20f
+* Clock and reset drive only the logic, so they come from a digital table
+* (make cosim writes it) and the analog solver takes no steps on their edges.
+* The table ends at 1135 us: a longer deck needs a longer table.
+adrive [dclk drstn] clock
+.model clock d_source(input_file="$ROOT/build/cosim/wavsti_clock.txt")
 
 * control logic through d_cosim, with explicit bridge edges
-aadc [clk rstn cmpp cmpn valid] [dclk drstn dcmpp dcmpn dvalid] bridge_in
+aadc [cmpp cmpn valid] [dcmpp dcmpn dvalid] bridge_in
 adut [dclk drstn dcmpp dcmpn dvalid] [dp1 dp2b dp3 dp4 dd dsar db2 db1 db0 drstb dc2 dc1 dc0] control
 ainvp2 dp2b dp2 invert
 ainvrst drstb drst invert

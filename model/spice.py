@@ -14,10 +14,11 @@ set numdgt=10
 set ngbehavior=hsa
 """
 
-# lines of an ngspice log that void a run
+# Lines of an ngspice log that void a run. A d_source whose table can't be
+# read only prints a message and holds its outputs low.
 ERRORS = re.compile(
     r"^\s*error\b|\berror\b.*:|aborted|simulation interrupted|timestep too small|"
-    r"singular matrix|no such vector|source stepping failed",
+    r"singular matrix|no such vector|source stepping failed|file was not read successfully",
     re.IGNORECASE | re.MULTILINE,
 )
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
