@@ -1,7 +1,7 @@
-"""Mean output, headroom and supply current of the DC run"""
+"""Mean output, headroom, supply current and logic timing of the DC run"""
 
 import argparse
-import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,6 +18,17 @@ FIRST = 4
 # Quantizer thresholds on S = U + 2 V1 + V2, in volts for Vr = 1 V
 THRESHOLDS = np.array([-6, -4, -2, 0, 2, 4, 6]) / 7
 STEP = 2 / 7
+
+# d_cosim's report of a step that ngspice took back after the logic had run on
+BEHIND = "XSPICE time is behind vtime:"
+BEHIND_TIMES = re.compile(r"XSPICE time is behind vtime:[ \t]*\n\s*XSPICE[ \t]+(\S+)[ \t]*\n\s*Cosim[ \t]+(\S+)")
+
+# the logic's own progress line, which every run of 32 conversions or more prints
+PROGRESS = re.compile(r"^progress: \d+ conversions", re.MULTILINE)
+
+
+class BadLog(ValueError):
+    """An ngspice log that is missing or can't be read."""
 
 
 def mean_error_pct(stream, input_volts, cycles=CYCLES, reference=1.0):
@@ -112,21 +123,42 @@ def first_code_errors(stream, edges, sample_times, sums, count=FIRST, margin=0.1
     return errors
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="figures of the DC run")
-    parser.add_argument("--input", type=float, required=True, help="differential input in volts")
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default: $SIGNOFF_DIR)")
-    parser.add_argument("--current-cycles", type=int, default=32, help="samples over which the current is averaged")
-    args = parser.parse_args(argv)
-    if not args.dir:
-        parser.error("no run folder: give --dir or set SIGNOFF_DIR")
-    folder = Path(args.dir)
+def behind_vtime(text, path="log"):
+    """Count of d_cosim's behind-vtime messages and the largest lead of the logic, in seconds.
 
+    Each message gives ngspice's time and the logic's (vtime), which the
+    logic reached before ngspice rejected its step. A log without the
+    logic's progress lines is not the log of a run and fails.
+    """
+    if not PROGRESS.search(text):
+        raise BadLog(f"{path}: no progress line of the logic, so the run's messages can't be read")
+    found = BEHIND_TIMES.findall(text)
+    if len(found) != text.count(BEHIND):
+        raise BadLog(f"{path}: {text.count(BEHIND) - len(found)} behind-vtime messages lack their two times")
+    leads = []
+    for xspice, cosim in found:
+        try:
+            leads.append(float(cosim) - float(xspice))
+        except ValueError:
+            raise BadLog(f"{path}: behind-vtime message with times {xspice} and {cosim}") from None
+    return len(leads), max(leads, default=0.0)
+
+
+def read_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BadLog(f"{path}: no such log")
+    return path.read_text(errors="replace")
+
+
+def report(folder, input_volts, log_text, current_cycles=32):
+    """Print the figures of a DC run folder and its log; return the code stream."""
+    folder = Path(folder)
     print(f"reading codes from {folder / 'dc_logic.txt'}", flush=True)
     stream, edges = codestream.read(folder / "dc_logic.txt")
     if len(stream) < CYCLES + 2:
         raise wrdata.BadTable(f"{len(stream)} samples in the run, {CYCLES} conversions and two start-up samples needed")
-    error = mean_error_pct(stream, args.input)
+    error = mean_error_pct(stream, input_volts)
     wrdata.figure("mean_code", float(np.mean(stream[-CYCLES:])))
     wrdata.figure("mean_err_pct", abs(error))
 
@@ -136,8 +168,24 @@ def main(argv=None):
     wrdata.figure("o2_headroom_v", headroom(wave, ("o2p", "o2n"), 0.0, "dc_wave.txt"))
     sample_times, sums = sampled_sums(wave, "dc_wave.txt")
     wrdata.figure("first_code_errors", len(first_code_errors(stream, edges, sample_times, sums)))
-    last = edges[-1 - args.current_cycles:]
+    last = edges[-1 - current_cycles:]
     wrdata.figure("idd_ma", 1e3 * mean_current(wave, last[0], last[-1], "dc_wave.txt"))
+
+    count, lead = behind_vtime(log_text)
+    wrdata.figure("vtime_msgs", count)
+    wrdata.figure("vtime_lead_ps", 1e12 * lead)
+    return stream
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="figures of a DC run folder that model.dcbench left")
+    parser.add_argument("--input", type=float, required=True, help="differential input in volts")
+    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--log", help="ngspice log of the run (default: dc.log in the run folder)")
+    parser.add_argument("--current-cycles", type=int, default=32, help="samples over which the current is averaged")
+    args = parser.parse_args(argv)
+    folder = Path(args.dir)
+    report(folder, args.input, read_log(args.log or folder / "dc.log"), args.current_cycles)
     return 0
 
 

@@ -63,8 +63,58 @@ def test_mean_current_outside_the_run_fails():
 
 
 def test_missing_run_folder_fails(tmp_path):
+    with pytest.raises(dcrun.BadLog):
+        dcrun.main(["--input", "0.8", "--dir", str(tmp_path)])
+    (tmp_path / "dc.log").write_text(PROGRESS)
     with pytest.raises(wrdata.BadTable):
         dcrun.main(["--input", "0.8", "--dir", str(tmp_path)])
+
+
+PROGRESS = "progress: 32 conversions, 70 us simulated\n"
+
+
+def message(xspice, cosim):
+    return f"Instance: adut   Message: XSPICE time is behind vtime:\nXSPICE {xspice!r}\nCosim  {cosim!r}\n"
+
+
+def test_behind_vtime_counts_and_takes_the_largest_lead_in_either_order():
+    short = message(3.2437693e-05, 3.2437735e-05)
+    long = message(6.0e-05, 6.0e-05 + 90e-12)
+    for text in (short + PROGRESS + long, long + PROGRESS + short):
+        count, lead = dcrun.behind_vtime(text)
+        assert count == 2
+        assert lead == pytest.approx(90e-12, rel=1e-3)
+
+
+def test_behind_vtime_lead_is_cosim_less_xspice():
+    count, lead = dcrun.behind_vtime(PROGRESS + message(1.0e-06, 1.0e-06 + 42e-12))
+    assert count == 1
+    assert lead == pytest.approx(42e-12, rel=1e-3)
+
+
+def test_a_log_without_messages_reads_zero():
+    text = "Circuit: WAVSTI modulator at 0.8 of full scale DC\n" + PROGRESS + "p2r[0] = 1.8\n"
+    assert dcrun.behind_vtime(text) == (0, 0.0)
+
+
+def test_a_log_that_is_not_a_run_fails():
+    with pytest.raises(dcrun.BadLog):
+        dcrun.behind_vtime("")
+    with pytest.raises(dcrun.BadLog):
+        dcrun.behind_vtime("Circuit: WAVSTI\n" + message(1e-6, 2e-6))
+
+
+def test_a_garbled_message_fails():
+    cut = "Instance: adut   Message: XSPICE time is behind vtime:\nXSPICE 1e-06\n"
+    with pytest.raises(dcrun.BadLog):
+        dcrun.behind_vtime(PROGRESS + cut)
+    with pytest.raises(dcrun.BadLog):
+        dcrun.behind_vtime(PROGRESS + message(1e-06, 2e-06).replace("2e-06", "2e-0x6"))
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(dcrun.BadLog):
+        dcrun.read_log(tmp_path / "dc.log")
 
 
 def test_quantizer_thresholds_and_ends():

@@ -1,4 +1,4 @@
-"""WAVSTI model against the transistors on one DC input"""
+"""WAVSTI modulator at 0.8 of full scale DC, and the model at the same input"""
 
 import argparse
 import sys
@@ -6,23 +6,14 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import codes as codestream
+from meas import dcrun
 from model import bench, build, decks, loop, mim, netlist, spice
 
-DECK = decks.ROOT / "benches" / "agree.sp"
-INPUT_V = 0.37
+DECK = decks.ROOT / "benches" / "dc.sp"
+INPUT_V = 0.8
 CYCLES = 64
 FULL_SCALE = 2.0
 PROGRESS_S = 120
-
-
-def transistor_codes(header, cells, folder):
-    """Codes of the transistor run, one per conversion from the first."""
-    spice.run(decks.prepare(DECK, header, cells), folder, "transistors", progress_s=PROGRESS_S)
-    stream, _ = codestream.read(Path(folder) / "transistors" / "agree_logic.txt")
-
-    # the code at the first P1 edge is the reset value, before any conversion
-    return stream[1:]
 
 
 def mean_level(codes, cycles=CYCLES):
@@ -38,7 +29,7 @@ def difference_pct(model_codes, transistor_codes, cycles=CYCLES):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="model against transistors at the corner of the environment")
+    parser = argparse.ArgumentParser(description="the dc run and the model's agreement at the corner of the environment")
     parser.add_argument("--blocks", help="results of the block runs (JSON) in place of running them")
     args = parser.parse_args(argv)
     header = bench.environment("SIGNOFF_HEADER")
@@ -47,7 +38,11 @@ def main(argv=None):
 
     # transistors first: the long run
     print(f"transistor run at {INPUT_V} V, {CYCLES} cycles", flush=True)
-    transistors = transistor_codes(header, cells, folder)
+    log = spice.run(decks.prepare(DECK, header, cells), folder, "dc", progress_s=PROGRESS_S)
+    stream = dcrun.report(folder / "dc", INPUT_V, log)
+
+    # the code at the first P1 edge is the reset value, before any conversion
+    transistors = stream[1:]
 
     # the model at the same input, noiseless as the transient is
     caps, sar, signals, parasitic = netlist.read(cells)
@@ -60,7 +55,8 @@ def main(argv=None):
     print(f"model and transistors give the same code in {same} of {len(transistors)} conversions", flush=True)
     print(f"transistors_level = {mean_level(transistors):.5f}")
     print(f"model_level = {mean_level(model):.5f}")
-    print(f"err_pct = {abs(difference_pct(model, transistors)):.4f}")
+    print(f"agree_err_pct = {abs(difference_pct(model, transistors)):.4f}")
+    print(f"cpu_s = {bench.cpu_seconds():.1f}")
     return 0
 
 

@@ -5,7 +5,7 @@ at the corner that it is given. `python3 -m model.blocks` makes those runs
 with the header and cells that signoff supplies, so integrator 1 and OTA1
 come from their extracted netlists and every other block from its
 schematic. It writes `blocks.json` in the run folder and prints a few
-figures. The model and agree benches of `signoff/wavsti.toml` call it
+figures. The model and dc benches of `signoff/wavsti.toml` call it
 themselves, each in its own run folder, so that no bench reads another's
 results. To run it alone, give it the environment that signoff gives a
 command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR).
