@@ -23,6 +23,10 @@ STEP = 2 / 7
 BEHIND = "XSPICE time is behind vtime:"
 BEHIND_TIMES = re.compile(r"XSPICE time is behind vtime:[ \t]*\n\s*XSPICE[ \t]+(\S+)[ \t]*\n\s*Cosim[ \t]+(\S+)")
 
+# d_cosim's report of an input that arrived at or before the logic's time,
+# which the logic then never sees in its place
+LATE = "simulated event is in the past"
+
 # the logic's own progress line, which every run of 32 conversions or more prints
 PROGRESS = re.compile(r"^progress: \d+ conversions", re.MULTILINE)
 
@@ -144,6 +148,13 @@ def behind_vtime(text, path="log"):
     return len(leads), max(leads, default=0.0)
 
 
+def late_inputs(text, path="log"):
+    """Count of inputs that d_cosim could not hand to the logic in time order."""
+    if not PROGRESS.search(text):
+        raise BadLog(f"{path}: no progress line of the logic, so the run's messages can't be read")
+    return text.count(LATE)
+
+
 def read_log(path):
     path = Path(path)
     if not path.is_file():
@@ -174,6 +185,7 @@ def report(folder, input_volts, log_text, current_cycles=32):
     count, lead = behind_vtime(log_text)
     wrdata.figure("vtime_msgs", count)
     wrdata.figure("vtime_lead_ps", 1e12 * lead)
+    wrdata.figure("late_inputs", late_inputs(log_text))
     return stream
 
 

@@ -41,6 +41,10 @@ def main(argv=None):
     log = spice.run(decks.prepare(DECK, header, cells), folder, "dc", progress_s=PROGRESS_S)
     stream = dcrun.report(folder / "dc", INPUT_V, log)
 
+    # the power-on state that the deck prints: reset levels and the SAR booster
+    for name in ("p2r[0]", "rstr[0]", "boost[0]"):
+        print(f"{name} = {spice.printed(log, name):.4g}")
+
     # the code at the first P1 edge is the reset value, before any conversion
     transistors = stream[1:]
 

@@ -180,3 +180,11 @@ def test_first_codes_without_a_nearby_sample_fail():
     edges = np.arange(1, 6) * 1.5625e-6
     with pytest.raises(wrdata.BadTable):
         dcrun.first_code_errors([3] * 6, edges, edges + 1e-6, np.zeros(5))
+
+
+def test_late_inputs_are_counted():
+    late = "Instance: adut   Message: Warning simulated event is in the past:\nXSPICE 2e-06\nEvent  1e-06\nCosim  3e-06\n"
+    assert dcrun.late_inputs(PROGRESS) == 0
+    assert dcrun.late_inputs(PROGRESS + late + message(1e-06, 2e-06) + late) == 2
+    with pytest.raises(dcrun.BadLog):
+        dcrun.late_inputs(late)
