@@ -52,5 +52,6 @@ XDUT inp inn vrefp vrefn vqp vqn vcm vcmi p1 p2r p3r p4r dr sarr b2 b1 b0 rstr c
 * Device bypass leaves about 450 uV rms of error in V1's increment every
 * sample, so it stays off. A charge floor of 30 fC lets tiny gate and
 * junction charges take longer steps; at 100 fC the SAR's decisions stopped
-* following the sampled sum.
-.option klu bypass=0 chgtol=3e-14
+* following the sampled sum. A voltage floor of 100 uV saves Newton
+* iterations on nodes that hardly move.
+.option klu bypass=0 chgtol=3e-14 vntol=1e-4
