@@ -160,6 +160,25 @@ the settings kept, 1 to 3 of 65 differ at the four corners of the CI run,
 each within 0.04 of a code step of a threshold. Even so a sample takes about 10 s, so the sine run holds one tone
 period and runs outside CI (`make typ`).
 
+**The logic ran up to 31 ns ahead of ngspice.** Once the clock came from a
+d_source table, d_cosim's "XSPICE time is behind vtime" messages in the dc
+run at typ rose from 16 to 170, and the largest lead from 35 ps to 31 ns.
+Without an analog clock edge to hold it back, ngspice takes long steps up to
+the next clock edge, and when it rejects one of them the logic has already
+been advanced to the edge. Every lead above 100 ps ends exactly on a rising
+clock edge. The dc bench now also counts d_cosim's reports of inputs that
+arrived in the logic's past (none in the run), and P2E still falls 0.38 to
+0.45 ns after every clock edge, so the deck was kept.
+
+**Reset values handed over at 0.49 ns.** Every deck with the clock table
+prints d_cosim's "output scheduled with impossible delay (-3.89e-10) at
+4.89e-10". The logic's reset values at t = 0 (B2, CODE1 and CODE0 high)
+wait for the end of ngspice's first step, which is 0.49 ns, a hundredth of
+the print step, and nothing in the deck ends it earlier than d_cosim's
+100 ps output delay. d_cosim then sends them with a 1 ps delay. A table row
+at 150 ps did not shorten the step. The three outputs rise 0.39 ns late,
+20 us before the reset ends, so this was left as it is.
+
 ## Control logic
 
 **Negative setup slack of -0.50 ns at ss, -40 C, 1.6 V.** The first
