@@ -18,7 +18,7 @@ same capacitor, so the feedback is linear without dynamic element matching.
 | SFDR, 20 capacitor-mismatch seeds, no DEM | worst seed, worst corner (fast_cold) | 78.6 dB | model |
 | dynamic range, 5 kHz band | worst corner (slow_hot) | 84.5 dB | model |
 | mean output at DC, 64 cycles | 0.8 FS, every corner | within 0.045 % of FS | transistors, integrator 1 extracted |
-| model against transistors, mean over 64 cycles | the dc run's 0.8 FS, typ | 0.000 % of FS (a code step in 64 is 0.223 %) | model and transistors, extracted |
+| model against transistors, mean over 64 cycles | the dc run's 0.8 FS, typ and slow_cold | 0.000 % of FS (a code step in 64 is 0.223 %) | model and transistors, extracted, dc bench at commit 512b4c9 |
 | supply current | typ, 1.8 V, 27 C | 0.435 mA analog + 0.010 mA logic | transistors, extracted; routed logic |
 | supply, temperature | | 1.6 to 2.0 V, -40 to 125 C | |
 
@@ -235,7 +235,7 @@ README names.
 | settling residue of the worst DAC step | | 0.071 % | 0.162 % | 0.110 % | 0.471 % | settle deck, extracted |
 | SNDR of the sine run | | 95.3 | 92.9 | 95.0 | | transistors, schematic, noiseless |
 | mean error at 0.8 FS over 64 cycles | <= 1 % | 0.045 % | 0.045 % | 0.045 % | 0.045 % | transistors, extracted |
-| model against transistors on the dc run, 0.8 FS, 64 cycles | <= 1 % | 0.000 % | | | | model and transistors, extracted, dc bench at typ |
+| model against transistors on the dc run, 0.8 FS, 64 cycles | <= 1 % | 0.000 % | | 0.000 % | | model and transistors, extracted, dc bench at commit 512b4c9 |
 
 At fast_cold the worst DAC step leaves 0.47 % of its size unsettled at the
 end of its P4 window. The last pulse of a sample ends with P2, so CS leaves
@@ -266,19 +266,19 @@ the lead. An input that reaches d_cosim at or before the logic's own time can
 no longer be applied in its place, and d_cosim reports it as "simulated event
 is in the past". The dc bench reads both from its ngspice log:
 
-| figure | meaning | typ |
-|---|---|---|
-| vtime_msgs | behind-vtime messages in the run | 170 |
-| vtime_lead_ps | largest lead of the logic over ngspice | 30 969 ps |
-| late_inputs | inputs that d_cosim reported in the past | 0 |
+| figure | meaning | typ | slow_cold |
+|---|---|---|---|
+| vtime_msgs | behind-vtime messages in the run | 170 | 177 |
+| vtime_lead_ps | largest lead of the logic over ngspice | 30 969 ps | 33 561 ps |
+| late_inputs | inputs that d_cosim reported in the past | 0 | 0 |
 
 A log without the logic's progress lines fails the bench, so an unread log
 never reads as zero.
 
-In the dc run at typ (integrator 1 extracted), 152 of the 170 leads are
-longer than 100 ps, and each of them ends exactly on a rising clock edge,
-where ngspice had taken a long step up to the edge and then rejected it. The
-other 18 are at most 39 ps. No input arrived late, so the logic took every
+In the dc run at typ (commit 512b4c9, integrator 1 extracted), 152 of the
+170 leads are longer than 100 ps, and each of them ends exactly on a rising
+clock edge, where ngspice had taken a long step up to the edge and then
+rejected it. The other 18 are at most 39 ps. No input arrived late, so the logic took every
 comparator decision and every clock edge in its own order, and every falling
 edge of P2E lies 0.38 to 0.45 ns after its clock edge.
 
