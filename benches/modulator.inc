@@ -29,8 +29,8 @@ VCMI cmi_s 0 0.5
 RCMI cmi_s vcmi 50
 
 * Clock and reset drive only the logic, so they come from a digital table
-* (make cosim writes it) and the analog solver takes no steps on their edges.
-* The table ends at 1135 us: a longer deck needs a longer table.
+* (make cosim writes it) and no analog node has to follow their edges. The
+* table ends at 1135 us, so a longer deck needs a longer table.
 adrive [dclk drstn] clock
 .model clock d_source(input_file="$ROOT/build/cosim/wavsti_clock.txt")
 
