@@ -11,9 +11,6 @@
 .include ../ip/phases.spice
 .include ../ip/wavsti.spice
 
-.param tick = 97.65625n
-.param sample = {16*tick}
-
 * supply
 VDD vdd 0 {vdd}
 
@@ -31,16 +28,14 @@ RCM cm_s vcm 50
 VCMI cmi_s 0 0.5
 RCMI cmi_s vcmi 50
 
-* clock and reset, 50 ohm with 1 ns edges
-VCLK clk_s 0 pulse(0 {vdd} 0 1n 1n {tick/2 - 1n} {tick})
-RCLK clk_s clk 50
-CCLK clk 0 20f
-VRST rst_s 0 pwl(0 0 20u 0 20.001u {vdd})
-RRST rst_s rstn 50
-CRST rstn 0 20f
+* Clock and reset drive only the logic, so they come from a digital table
+* (make cosim writes it) and no analog node has to follow their edges. The
+* table ends at 1135 us, so a longer deck needs a longer table.
+adrive [dclk drstn] clock
+.model clock d_source(input_file="$ROOT/build/cosim/wavsti_clock.txt")
 
 * control logic through d_cosim, with explicit bridge edges
-aadc [clk rstn cmpp cmpn valid] [dclk drstn dcmpp dcmpn dvalid] bridge_in
+aadc [cmpp cmpn valid] [dcmpp dcmpn dvalid] bridge_in
 adut [dclk drstn dcmpp dcmpn dvalid] [dp1 dp2b dp3 dp4 dd dsar db2 db1 db0 drstb dc2 dc1 dc0] control
 ainvp2 dp2b dp2 invert
 ainvrst drstb drst invert
@@ -57,5 +52,6 @@ XDUT inp inn vrefp vrefn vqp vqn vcm vcmi p1 p2r p3r p4r dr sarr b2 b1 b0 rstr c
 * Device bypass leaves about 450 uV rms of error in V1's increment every
 * sample, so it stays off. A charge floor of 30 fC lets tiny gate and
 * junction charges take longer steps; at 100 fC the SAR's decisions stopped
-* following the sampled sum.
-.option klu bypass=0 chgtol=3e-14
+* following the sampled sum. A voltage floor of 100 uV saves Newton
+* iterations on nodes that hardly move.
+.option klu bypass=0 chgtol=3e-14 vntol=1e-4
