@@ -460,6 +460,34 @@ mV at slow_hot, 36.9 / 41.7 mV at slow_cold and 31.4 / 41.8 mV at fast_cold
 (1.6 / 2.0 V, schematic). At every corner the worst device is a
 bootstrap's plate ground at 2.0 V.
 
+**Stress bench blind to the DAC, the SAR and OTA1's CMFB.** The bench
+covered integrator 2, integrator 1's CS plate switches and the switch cells,
+but not integrator 1's DAC switches and P4 booster, the SAR's boosters and
+switches, or OTA1's CMFB switches. The bench now runs integrator 1 as drawn
+(OTA1 and the array, extracted) with its samplers and both boosters, seven
+DAC pulses a sample against an input swapped between the ends of its range,
+and the SAR array on U, V1 and V2 with the comparator as its load, through a
+fixed decision sequence that closes every reference switch. The drawn cells'
+switches are read from their nets, because extraction renumbers devices.
+
+**SAR top-plate switches behind an input step.** In the first run of the new
+bench, U swapped ends with a 1 ns edge while the SAR tracked it, and V1 into
+the SAR stepped by 0.56 V a side in 1 ns. The SAR's top plates were kicked
+away from VCM, and the top-plate reset switches saw 2.058 V from gate to
+drain at typ and 2.0 V. Neither edge can occur, so U now swaps over 400 ns
+and the SAR tracks OTA1's own outputs, which slew at their real rate.
+
+**DAC plates above the supply without their wiring.** With the DAC copied
+into the bench as a bare schematic, each pair of DAC plates floats between
+P3E and P4 on about 10 fF to ground. The lvt PMOS on VREFP kicked its plate
+up by 0.15 V as it opened, and P4 lifted the pair by a further 0.27 V through
+the 8 um top-plate switch before that switch conducted. The plate on VREFP
+reached 1.72 V at typ and 1.6 V, and the NMOS on VREFN, gate low, saw 122 mV
+above the supply. In the drawn array each DAC plate carries 36 to 53 fF of
+wiring, mostly to VSS, the references and the other plates, and with the
+extracted array the plate peaks at 1.49 V. The bench therefore instances the
+drawn array, and a schematic run of it still fails there.
+
 ## Model block runs
 
 **DC sweeps of OTA1 stepped at every point.** A DC sweep of V1 in OTA1's P2
