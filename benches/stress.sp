@@ -75,11 +75,6 @@ rqn1 qn1s qn1 50
 rqp0 qp0s qp0 50
 rqn0 qn0s qn0 50
 
-* comparator clock, a decision 30 ns after CV and every 40 ns
-vck1 cks ck1 pulse(0 {vdd} {t0+2*period+30n} 0.5n 0.5n 5n {period})
-vck2 ck1 ck2 pulse(0 {vdd} {t0+2*period+70n} 0.5n 0.5n 5n {period})
-vck3 ck2 0 pulse(0 {vdd} {t0+2*period+110n} 0.5n 0.5n 5n {period})
-rck cks cmpclk 50
 
 * V1 takes V2 to +0.56 V, holds, takes it to -0.56 V and holds
 * Each output of V2 then sits near 0.52 V and near 1.08 V for a whole P2.
@@ -114,8 +109,9 @@ co1p o1p 0 0.3p
 co1n o1n 0 0.3p
 
 * the SAR array on U, V1 and V2, with the comparator as its load
+* The comparator is held in precharge, since the bits are forced.
 xsar up un o1p o1n outp outn vqp vqn vcm p2 p2e cv qp2 qp1 qp0 qn2 qn1 qn0 topp topn vdd 0 wavsti_sar
-xcmp topn topp cmpclk nb cmpp cmpn valid vdd 0 wavsti_cmp
+xcmp topn topp 0 nb cmpp cmpn valid vdd 0 wavsti_cmp
 ccmpp cmpp 0 10f
 ccmpn cmpn 0 10f
 cvalid valid 0 10f
@@ -212,9 +208,9 @@ foreach net $outer
   save v({$net})
 end
 
-* Steps of up to 4 ns away from the edges read within 0.2 mV of 1 ns steps
-* and take a quarter less time.
-tran 1n 9.6u 0 4n
+* Steps of up to 10 ns away from the edges read within 1 mV of 1 ns steps
+* and take half the time.
+tran 1n 9.6u 0 10n
 
 * name every net of the two lists with its cell
 foreach cell array ota1

@@ -488,6 +488,15 @@ wiring, mostly to VSS, the references and the other plates, and with the
 extracted array the plate peaks at 1.49 V. The bench therefore instances the
 drawn array, and a schematic run of it still fails there.
 
+**PMOS body read at the wrong terminal.** stress_vbs read 2.015 V at
+slow_hot and 2.0 V on the VREFP switches of the DAC. The DAC plates float
+through reset, since no P3 or P4 fires there, and they sit 10 to 15 mV below
+ground before the first P3. The reading from nets took the body against the
+lower terminal for every device, which for a PMOS is its drain. The model
+instances read the body against the physical source, which for a PMOS is
+the higher terminal, and the reading from nets now takes the terminal nearer
+the body in the same way. The VREFP switches then read 0.7 V.
+
 ## Model block runs
 
 **DC sweeps of OTA1 stepped at every point.** A DC sweep of V1 in OTA1's P2
