@@ -497,6 +497,21 @@ instances read the body against the physical source, which for a PMOS is
 the higher terminal, and the reading from nets now takes the terminal nearer
 the body in the same way. The VREFP switches then read 0.7 V.
 
+**Integrator 1's boosters pulled below ground by their drawn load.** With
+the array extracted, GATEP2 and GATEP4 each carry about 20 fF of wiring
+beside the switch gates. At slow_cold and 1.6 V, as P2 rises, the P2
+booster's capacitor shares its charge with that load faster than the 3 um
+plate ground can hold the plate, which falls 116 mV below ground while the
+slow clock copy still stands near 1.05 V. The select pull-up then sees
+1.682 V, 82 mV over the supply, and the P4 booster's sees 1.657 V. The bench
+had loaded the booster with the two plate switches alone, and read 36.9 mV
+there. Three changes to the booster were tried, each at 1.6 V: a 5 um plate
+ground held the plate, but the cascode then saw 1.709 V at turn-off
+(slow_cold). A 3 um long device in the slow copy left 69 mV on the P2 booster
+and brought the P4 booster within the limit (slow_cold). A 2 um lift device
+raised the gate later than the plate was released, and the select device saw
+1.693 V at slow_cold and 1.717 V at slow_hot. None was kept.
+
 ## Model block runs
 
 **DC sweeps of OTA1 stepped at every point.** A DC sweep of V1 in OTA1's P2
