@@ -486,7 +486,8 @@ reached 1.72 V at typ and 1.6 V, and the NMOS on VREFN, gate low, saw 122 mV
 above the supply. In the drawn array each DAC plate carries 36 to 53 fF of
 wiring, mostly to VSS, the references and the other plates, and with the
 extracted array the plate peaks at 1.49 V. The bench therefore instances the
-drawn array, and a schematic run of it still fails there.
+drawn array. On the schematic (`--schematic`) it still reads 116 mV there
+at typ and 1.6 V, so the DAC keeps its margin only through its wiring.
 
 **PMOS body read at the wrong terminal.** stress_vbs read 2.015 V at
 slow_hot and 2.0 V on the VREFP switches of the DAC. The DAC plates float
@@ -511,6 +512,16 @@ ground held the plate, but the cascode then saw 1.709 V at turn-off
 and brought the P4 booster within the limit (slow_cold). A 2 um lift device
 raised the gate later than the plate was released, and the select device saw
 1.693 V at slow_cold and 1.717 V at slow_hot. None was kept.
+
+With integrator 1 drawn and the DAC, the SAR and the CMFB switches in the
+bench, stress_supply reads 37.9 / 41.8 mV at typ, 44.5 / 37.6 mV at
+slow_hot, 82.0 / 42.6 mV at slow_cold and 33.9 / 42.5 mV at fast_cold (1.6 /
+2.0 V, integrator 1's array and OTA1 extracted, the rest schematic), and
+stress_vbs at most 1.67 V. Apart from the P2 booster at slow_cold, the worst
+device is a bootstrap's plate ground, integrator 2's plate switch or the P2
+booster's select device at slow_hot, 1.6 V (44.5 mV). Integrator 1's CS
+plate switch reads at most 1.934 V (slow_cold, 2.0 V), and the SAR's
+reference switches at most 2.035 V.
 
 ## Model block runs
 
