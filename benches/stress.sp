@@ -76,7 +76,7 @@ rqp0 qp0s qp0 50
 rqn0 qn0s qn0 50
 
 
-* V1 takes V2 to +0.56 V, holds, takes it to -0.56 V and holds
+* V1 into integrator 2 takes V2 to +0.56 V, holds, takes it to -0.56 V and holds
 * Each output of V2 then sits near 0.52 V and near 1.08 V for a whole P2.
 vv1 v1 0 pwl(0 0 {t0+period+800n} 0 {t0+period+801n} 0.56 {t0+2*period+800n} 0.56 {t0+2*period+801n} 0 {t0+3*period+800n} 0 {t0+3*period+801n} -1.12 {t0+4*period+800n} -1.12 {t0+4*period+801n} 0)
 ev1p v1ps vcm v1 0 0.5
