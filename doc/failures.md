@@ -469,6 +469,69 @@ mV at slow_hot, 36.9 / 41.7 mV at slow_cold and 31.4 / 41.8 mV at fast_cold
 (1.6 / 2.0 V, schematic). At every corner the worst device is a
 bootstrap's plate ground at 2.0 V.
 
+**Stress bench blind to the DAC, the SAR and OTA1's CMFB.** The bench
+covered integrator 2, integrator 1's CS plate switches and the switch cells,
+but not integrator 1's DAC switches and P4 booster, the SAR's boosters and
+switches, or OTA1's CMFB switches. The bench now runs integrator 1 as drawn
+(OTA1 and the array, extracted) with its samplers and both boosters, seven
+DAC pulses a sample against an input swapped between the ends of its range,
+and the SAR array on U, V1 and V2 with the comparator as its load, through a
+fixed decision sequence that closes every reference switch. The drawn cells'
+switches are read from their nets, because extraction renumbers devices.
+
+**SAR top-plate switches behind an input step.** In the first run of the new
+bench, U swapped ends with a 1 ns edge while the SAR tracked it, and V1 into
+the SAR stepped by 0.56 V a side in 1 ns. The SAR's top plates were kicked
+away from VCM, and the top-plate reset switches saw 2.058 V from gate to
+drain at typ and 2.0 V. Neither edge can occur, so U now swaps over 400 ns
+and the SAR tracks OTA1's own outputs, which slew at their real rate.
+
+**DAC plates above the supply without their wiring.** With the DAC copied
+into the bench as a bare schematic, each pair of DAC plates floats between
+P3E and P4 on about 10 fF to ground. The lvt PMOS on VREFP kicked its plate
+up by 0.15 V as it opened, and P4 lifted the pair by a further 0.27 V through
+the 8 um top-plate switch before that switch conducted. The plate on VREFP
+reached 1.72 V at typ and 1.6 V, and the NMOS on VREFN, gate low, saw 122 mV
+above the supply. In the drawn array each DAC plate carries 36 to 53 fF of
+wiring, mostly to VSS, the references and the other plates, and with the
+extracted array the plate peaks at 1.49 V. The bench therefore instances the
+drawn array. On the schematic (`--schematic`) it still reads 116 mV there
+at typ and 1.6 V, so the DAC keeps its margin only through its wiring.
+
+**PMOS body read at the wrong terminal.** stress_vbs read 2.015 V at
+slow_hot and 2.0 V on the VREFP switches of the DAC. The DAC plates float
+through reset, since no P3 or P4 fires there, and they sit 10 to 15 mV below
+ground before the first P3. The reading from nets took the body against the
+lower terminal for every device, which for a PMOS is its drain. The model
+instances read the body against the physical source, which for a PMOS is
+the higher terminal, and the reading from nets now takes the terminal nearer
+the body in the same way. The VREFP switches then read 0.7 V.
+
+**Integrator 1's boosters pulled below ground by their drawn load.** With
+the array extracted, GATEP2 and GATEP4 each carry about 20 fF of wiring
+beside the switch gates. At slow_cold and 1.6 V, as P2 rises, the P2
+booster's capacitor shares its charge with that load faster than the 3 um
+plate ground can hold the plate, which falls 116 mV below ground while the
+slow clock copy still stands near 1.05 V. The select pull-up then sees
+1.682 V, 82 mV over the supply, and the P4 booster's sees 1.657 V. The bench
+had loaded the booster with the two plate switches alone, and read 36.9 mV
+there. Three changes to the booster were tried, each at 1.6 V: a 5 um plate
+ground held the plate, but the cascode then saw 1.709 V at turn-off
+(slow_cold). A 3 um long device in the slow copy left 69 mV on the P2 booster
+and brought the P4 booster within the limit (slow_cold). A 2 um lift device
+raised the gate later than the plate was released, and the select device saw
+1.693 V at slow_cold and 1.717 V at slow_hot. None was kept.
+
+With integrator 1 drawn and the DAC, the SAR and the CMFB switches in the
+bench, stress_supply reads 37.9 / 41.8 mV at typ, 44.5 / 37.6 mV at
+slow_hot, 82.0 / 42.6 mV at slow_cold and 33.9 / 42.5 mV at fast_cold (1.6 /
+2.0 V, integrator 1's array and OTA1 extracted, the rest schematic), and
+stress_vbs at most 1.67 V. Apart from the P2 booster at slow_cold, the worst
+device is a bootstrap's plate ground, integrator 2's plate switch or the P2
+booster's select device at slow_hot, 1.6 V (44.5 mV). Integrator 1's CS
+plate switch reads at most 1.934 V (slow_cold, 2.0 V), and the SAR's
+reference switches at most 2.035 V.
+
 ## Model block runs
 
 **DC sweeps of OTA1 stepped at every point.** A DC sweep of V1 in OTA1's P2
