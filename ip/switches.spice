@@ -63,7 +63,7 @@ Xckbn ckb CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1
 * with the gate. Released any earlier, it is pulled 0.2 to 0.5 V below ground.
 * The long pull-down has its gate on VDD. Gated by CK, its channel charge
 * kicked ckground 77 mV below ground at every falling edge.
-Xgroundp ckground CK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ rises ahead of ckb, so the plate is grounded first at turn-off
+Xgroundp ckground CK VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ rises ahead of ckb with the hold's gate on ckground. At 1.25 um the cascode saw 95 mV over the supply at turn-off, at 1.75 um Xselg 50 mV
 Xgroundn ckground CK groundlo VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ short, so CK's fall kicks ckground little
 Xgroundl groundlo VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sets the slow fall. At L = 1 the plate was released before the gate had its charge
 
@@ -76,6 +76,14 @@ Cbotpar bot VSS 25f
 * charge it to VDD while CK is low
 Xcharge top G VDD top sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ refills the capacitor within a tick
 Xground bot ckground VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ holds the plate while the gate pull-down drains the capacitor at turn-off. At 2 um the plate fell 49 mV below ground
+
+* Hold the plate harder while the capacitor shares its charge with G. ckground
+* is already halfway down then, and with the drawn gate load the plate fell
+* 116 mV below ground at slow_cold. The stack conducts only while CK and
+* ckground are both high, so it is off at turn-off, where a faster plate ground
+* would leave G above the plate by more than the supply.
+Xholdck bot CK hold VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with Xholdgr, as a 1 um device: plate 64 mV below ground; 3 um loads ckground too much for the turn-off order
+Xholdgr hold ckground VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches Xholdck
 
 * lift its bottom plate to VCM while CK is high
 Xlift G sel top top sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt: full VDD across it

@@ -532,6 +532,38 @@ booster's select device at slow_hot, 1.6 V (44.5 mV). Integrator 1's CS
 plate switch reads at most 1.934 V (slow_cold, 2.0 V), and the SAR's
 reference switches at most 2.035 V.
 
+**The slow clock copy falls by charge sharing.** In a bench of the P2
+booster alone with the extracted array as its load (slow_cold, 1.6 V), the
+slow copy fell from 1.6 V to 1.0 V within 0.4 ns of P2's rise, whatever the
+length of its long pull-down. When CK rises, the copy shares its charge with
+the channel of that device, which sits on the node between the two
+pull-downs. A longer device held more charge there and released the plate
+sooner, and the select pull-up saw 66 mV over the supply at 3 um, 82 mV at
+6 um and 109 mV at 8 um. With the long device moved to the copy's side, the
+copy floated while the plate rose and was lifted to 2.05 V, 0.5 V over the
+supply across the plate ground (4 um), and its slower rise at turn-off left
+the cascode 0.2 V over the supply.
+
+**Slower lift made the dip deeper.** A longer select device (Xselck) let the
+lift conduct later, after the slow copy had fallen further, and the plate
+fell to -0.26 V with 1 um and -0.21 V with 2 um. At 4 um the clock's edge,
+coupled through the long gate, lifted the select node to 1.94 V.
+
+**Plate hold for the turn-on only.** A second plate ground in series, gated
+by CK and by the slow copy, conducts only while both are high. It adds to the
+plate ground during the charge sharing and is off at turn-off, where a
+stronger plate ground grounds the plate before the lift has brought G down,
+and G then stands more than the supply above the plate (Xselg and Xinput
+read 0.14 V over with a 5 um plate ground). The stack's gates load the slow
+copy, which then rises later at turn-off. Its pull-up sets the order of the
+two ends at turn-off, and the window is narrow: in the same booster bench at
+slow_cold and 1.6 V, 1.25 um left the cascode 95 mV over the supply and
+1.75 um left Xselg 50 mV over at slow_hot, 1.6 V. A 2 um stack with a
+1.5 um pull-up holds the plate to -64 mV and reads at most 37.5 mV over the
+supply at every corner and at both supplies there. A 3 um or 4 um stack
+loads the slow copy too much for the pull-up to keep the turn-off order at
+slow_cold and slow_hot together.
+
 ## Model block runs
 
 **DC sweeps of OTA1 stepped at every point.** A DC sweep of V1 in OTA1's P2
