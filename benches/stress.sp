@@ -1,7 +1,6 @@
-WAVSTI device stress of the switch cells, boosters and CMFB switches
+WAVSTI device stress of integrator 2, the SAR and their switch cells
 .include ../ip/switches.spice
 .include ../ip/bias.spice
-.include ../ip/ota1.spice
 .include ../ip/ota2.spice
 .include ../ip/int2.spice
 .include ../ip/sar.spice
@@ -40,22 +39,6 @@ rp1 p1s p1 50
 rp1e p1es p1e 50
 rrst rsts rst 50
 
-* DAC pulses after reset, P3 in ticks 2 to 14 and P4 in ticks 3 to 15
-* Each sample takes the sign that opposes its input, so V1 stays in range.
-vp3 p3raw 0 pulse(0 1 {t0+2n} 1n 1n {tick-10n} {2*tick})
-vp3e p3eraw 0 pulse(0 1 {t0+2n} 1n 1n {tick-12n} {2*tick})
-vp4 p4raw 0 pulse(0 1 {t0+tick+2n} 1n 1n {tick-10n} {2*tick})
-bdac dac 0 v = {(time > t0 + 2*period && floor((time - t0)/tick) - 16*floor((time - t0)/period) >= 2) ? 1 : 0}
-bodd odd 0 v = {floor((time - t0)/period) - 2*floor((time - t0)/(2*period))}
-bp3e p3es 0 v = {vdd*v(dac)*v(p3eraw)}
-bp3dp p3dps 0 v = {vdd*v(dac)*v(odd)*v(p3raw)}
-bp3dn p3dns 0 v = {vdd*v(dac)*(1 - v(odd))*v(p3raw)}
-bp4 p4s 0 v = {vdd*v(dac)*v(p4raw)}
-rp3e p3es p3e 50
-rp3dp p3dps p3dp 50
-rp3dn p3dns p3dn 50
-rp4 p4s p4 50
-
 * SAR bits from CV's rise: 100, then 010 after the first decision, 011 after
 * the second and 010 after the third, so every reference switch closes. Each
 * bit breaks before it makes.
@@ -74,7 +57,6 @@ rqp1 qp1s qp1 50
 rqn1 qn1s qn1 50
 rqp0 qp0s qp0 50
 rqn0 qn0s qn0 50
-
 
 * V1 into integrator 2 takes V2 to +0.56 V, holds, takes it to -0.56 V and holds
 * Each output of V2 then sits near 0.52 V and near 1.08 V for a whole P2.
@@ -96,22 +78,18 @@ vun uns 0 pwl(0 1.35 {t0+2*period+800n} 1.35 {t0+2*period+1200n} 0.25 {t0+3*peri
 run uns un 2k
 cun un 0 0.5p
 
-* integrator 1 with its array and amplifier as drawn
-xota1 vgn vgp o1p o1n cmfb pbias pb1 rst vdd 0 wavsti_ota1
-xcmfb1 o1p o1n cmfb vcm pbias p1 p1e p2 rst vdd 0 wavsti_cmfb1
-xarray vgp vgn o1p o1n csbotp csbotn vrefp vrefn vcm vcmi p1e p2 p3e p3dp p3dn p4 gatep2 gatep4 rst vdd 0 wavsti_int1_array
-xsamplep up csbotp p1 vdd 0 wavsti_swboot
-xsamplen un csbotn p1 vdd 0 wavsti_swboot
-xboostp2 p2 gatep2 vcm vdd 0 wavsti_boost
-xboostp4 p4 gatep4 vcm vdd 0 wavsti_boost
-
-* integrator 2's CS2 and the wiring on V1
-co1p o1p 0 0.3p
-co1n o1n 0 0.3p
+* V1 as integrator 1 makes it: near VCM while the SAR samples in P2, then out
+* to 1.1 V of either sign in ticks 3 to 13 of P1, where the DAC drives it
+bodd odd 0 v = {floor((time - t0)/period) - 2*floor((time - t0)/(2*period))}
+bsarv1 sarv1s 0 v = {(time > t0 + 2*period && floor((time - t0)/tick) - 16*floor((time - t0)/period) >= 3 && floor((time - t0)/tick) - 16*floor((time - t0)/period) < 14) ? 2.2*v(odd) - 1.1 : 0}
+rsarv1 sarv1s sarv1 10k
+csarv1 sarv1 0 1p
+esarv1p sarv1p vcm sarv1 0 0.5
+esarv1n sarv1n vcm sarv1 0 -0.5
 
 * the SAR array on U, V1 and V2, with the comparator as its load
 * The comparator is held in precharge, since the bits are forced.
-xsar up un o1p o1n outp outn vqp vqn vcm p2 p2e cv qp2 qp1 qp0 qn2 qn1 qn0 topp topn vdd 0 wavsti_sar
+xsar up un sarv1p sarv1n outp outn vqp vqn vcm p2 p2e cv qp2 qp1 qp0 qn2 qn1 qn0 topp topn vdd 0 wavsti_sar
 xcmp topn topp 0 nb cmpp cmpn valid vdd 0 wavsti_cmp
 ccmpp cmpp 0 10f
 ccmpn cmpn 0 10f
@@ -128,7 +106,7 @@ set wr_vecnames
 
 * every device, as its model instance
 set swboot = ( xckbn xgroundn xgroundl xground xselck xselg xinput xoffhi xofflo xmidcap xmain )
-set boost = ( xckbn xgroundn xgroundl xground xselck xselg xinput xoffhi xofflo xmidup )
+set boost = ( xckbn xgroundn xgroundl xground xholdck xholdgr xselck xselg xinput xoffhi xofflo xmidup )
 set pmos = ( xckbp xgroundp xcharge xselhi )
 set devices = ( )
 foreach device xcmfb.xs1cp xcmfb.xs1dp xcmfb.xs2ap xcmfb.xs2bp xcmfb.xs2cp xcmfb.xs2dp xcmfb.xsra xcmfb.xsrb xcmfb.xsrc
@@ -137,11 +115,11 @@ end
 foreach device xnet.xbotp xnet.xbotn xcmfb.xs1a xcmfb.xs1b xcmfb.xs1cn xcmfb.xs1dn xcmfb.xs2an xcmfb.xs2bn xcmfb.xs2cn xcmfb.xs2dn
   set devices = ( $devices xdut.{$device}.msky130_fd_pr__nfet_01v8 )
 end
-set bootstraps = ( xsamplep xsamplen xdut.xnet.xsamp xdut.xnet.xsamn )
+set bootstraps = ( xdut.xnet.xsamp xdut.xnet.xsamn )
 foreach cell xtp2 xtp1 xtp0 xtps xtn2 xtn1 xtn0 xtns
   set bootstraps = ( $bootstraps xsar.{$cell} )
 end
-set boosters = ( xboostp2 xboostp4 xdut.xnet.xboost2 xdut.xcmfb.xboost1 )
+set boosters = ( xdut.xnet.xboost2 xdut.xcmfb.xboost1 )
 foreach cell xbtop xbp2 xbn2 xbp1 xbn1 xbp0 xbn0 xbcv
   set boosters = ( $boosters xsar.{$cell} )
 end
@@ -171,61 +149,15 @@ foreach device xrp xrn xsp2p xsp2n xsn2n xsn2p xsp1p xsp1n xsn1n xsn1p xsp0p xsp
   set devices = ( $devices xsar.{$device}.msky130_fd_pr__nfet_01v8 )
 end
 
-* integrator 1's switches and OTA1's CMFB switches, by their terminal nets
-* Both cells are drawn and simulated extracted, where devices are renumbered
-* but nets keep their names. Each entry is the device, its drain, gate,
-* source and body, after its cell.
-set drawn = ( array xcstopcmp cstopp p1e vcmi vss array xcstopcmn cstopn p1e vcmi vss )
-set drawn = ( $drawn array xcsvcmp csbotp gatep2 vcm vss array xcsvcmn csbotn gatep2 vcm vss )
-set drawn = ( $drawn array xcstopvgp cstopp p2 vgp vss array xcstopvgn cstopn p2 vgn vss )
-set drawn = ( $drawn array xcdtopcmp cdtopp p3e vcmi vss array xcdtopcmn cdtopn p3e vcmi vss )
-set drawn = ( $drawn array xrefpp cdbotp p3dpb vrefp vdd array xrefnp cdbotp p3dn vrefn vss )
-set drawn = ( $drawn array xrefpn cdbotn p3dnb vrefp vdd array xrefnn cdbotn p3dp vrefn vss )
-set drawn = ( $drawn array xcdvcmp cdbotp gatep4 vcm vss array xcdvcmn cdbotn gatep4 vcm vss )
-set drawn = ( $drawn array xcdtopvgn cdtopp p4 vgn vss array xcdtopvgp cdtopn p4 vgp vss )
-set drawn = ( $drawn array xrstout o1p rstb o1n vdd array xrstvgp vgp rst vcmi vss array xrstvgn vgn rst vcmi vss )
-set drawn = ( $drawn cmfb1 xrefvcmp swoutp refreshb vcm vdd cmfb1 xrefvcmn swoutn refreshb vcm vdd )
-set drawn = ( $drawn cmfb1 xrefpbp swctrlp refreshb pbias vdd cmfb1 xrefpbn swctrln refreshb pbias vdd )
-set drawn = ( $drawn cmfb1 xoutpp swoutp p1b o1p vdd cmfb1 xoutnp swoutn p1b o1n vdd )
-set drawn = ( $drawn cmfb1 xoutpn swoutp p1 o1p vss cmfb1 xoutnn swoutn p1 o1n vss )
-set drawn = ( $drawn cmfb1 xctrlp swctrlp p1eb cmfb vdd cmfb1 xctrln swctrln p1eb cmfb vdd )
-set drawn = ( $drawn cmfb1 xrstoutp o1p rstb vcm vdd cmfb1 xrstoutn o1n rstb vcm vdd cmfb1 xrstcmfb cmfb rstb pbias vdd )
-set arraynets = ( cstopp cstopn cdtopp cdtopn cdbotp cdbotn p3dpb p3dnb rstb )
-set cmfb1nets = ( swoutp swoutn swctrlp swctrln refreshb p1b p1eb rstb )
-set outer = ( vdd vcm vcmi vrefp vrefn o1p o1n vgp vgn csbotp csbotn gatep2 gatep4 cmfb pbias p1 p1e p2 p3e p3dp p3dn p4 rst )
-
 * keep their terminal voltages
 save v(vdd)
 foreach device $devices
   save @m.{$device}[vgs] @m.{$device}[vds] @m.{$device}[vbs]
 end
-foreach net $arraynets
-  save v(xarray.{$net})
-end
-foreach net $cmfb1nets
-  save v(xcmfb1.{$net})
-end
-foreach net $outer
-  save v({$net})
-end
 
 * Steps of up to 10 ns away from the edges read within 1 mV of 1 ns steps
 * and take half the time.
 tran 1n 9.6u 0 10n
-
-* name every net of the two lists with its cell
-foreach cell array cmfb1
-  foreach net $outer
-    let {$cell}_{$net} = v({$net})
-  end
-  let {$cell}_vss = 0*time
-end
-foreach net $arraynets
-  let array_{$net} = v(xarray.{$net})
-end
-foreach net $cmfb1nets
-  let cmfb1_{$net} = v(xcmfb1.{$net})
-end
 
 * envelopes over all devices; Vbs is taken at the physical source
 let vgs_env = 0*time
@@ -251,38 +183,6 @@ foreach device $devices
   echo "$device gs $&gsmax gd $&gdmax ds $&dsmax bs $&bsmax"
 end
 
-* the drawn cells' switches from their nets, with Vbs at the physical source,
-* the terminal nearer the body
-let entry = 1
-while entry lt $#drawn
-  set cell = $drawn[$&entry]
-  let field = entry + 1
-  set device = x{$cell}.$drawn[$&field]
-  let field = entry + 2
-  let vd = {$cell}_$drawn[$&field]
-  let field = entry + 3
-  let vg = {$cell}_$drawn[$&field]
-  let field = entry + 4
-  let vs = {$cell}_$drawn[$&field]
-  let field = entry + 5
-  let vb = {$cell}_$drawn[$&field]
-  let gs = abs(vg - vs)
-  let gd = abs(vg - vd)
-  let ds = abs(vd - vs)
-  let bd = abs(vb - vd)
-let bs = abs(vb - vs)
-let bs = bs + (bd - bs)*(bd lt bs)
-  let vgs_env = vgs_env + (gs - vgs_env)*(gs gt vgs_env)
-  let vgd_env = vgd_env + (gd - vgd_env)*(gd gt vgd_env)
-  let vds_env = vds_env + (ds - vds_env)*(ds gt vds_env)
-  let vbs_env = vbs_env + (bs - vbs_env)*(bs gt vbs_env)
-  let gsmax = vecmax(gs)
-  let gdmax = vecmax(gd)
-  let dsmax = vecmax(ds)
-  let bsmax = vecmax(bs)
-  echo "$device gs $&gsmax gd $&gdmax ds $&dsmax bs $&bsmax"
-  let entry = entry + 6
-end
 let supply = v(vdd)
 wrdata stress.txt supply vgs_env vgd_env vds_env vbs_env
 .endc

@@ -562,7 +562,28 @@ slow_cold and 1.6 V, 1.25 um left the cascode 95 mV over the supply and
 1.5 um pull-up holds the plate to -64 mV and reads at most 37.5 mV over the
 supply at every corner and at both supplies there. A 3 um or 4 um stack
 loads the slow copy too much for the pull-up to keep the turn-off order at
-slow_cold and slow_hot together.
+slow_cold and slow_hot together. In `stress_int1`, with integrator 1's array,
+OTA1 and its CMFB cell extracted, stress_int1_supply then reads 29.4 / 41.3 mV
+at typ, 27.8 / 36.9 mV at slow_hot, 43.6 / 41.6 mV at slow_cold and
+31.1 / 41.8 mV at fast_cold (1.6 / 2.0 V). The worst is the P2 booster's
+cascode at turn-off at slow_cold and 1.6 V, and one of the two samplers
+elsewhere.
+
+**Stress bench over its time.** Joined to OTA1's own CMFB cell, the bench
+with integrator 1 drawn, integrator 2 and the SAR took 1 min 39 s to 2 min
+1 s of one core for each supply, 3 to 4 min a corner. It is split in two:
+`stress` holds integrator 2, the SAR and their switch cells, and
+`stress_int1` holds integrator 1 as drawn with its samplers and boosters.
+They take about 30 s and 15 s a run.
+
+**SAR sampled a V1 that integrator 1 never holds in P2.** The first split
+`stress` read 70.8 mV over the supply at slow_cold and 1.6 V, on the SAR's
+top-plate reset switches (1.671 V from gate to drain) and 52 mV on its VQN
+switches. The SAR took V1 from the sources that drive integrator 2, which
+hold each step through the next P2, so it sampled -1.12 V. In `stress_int1`
+integrator 1's V1 stays within 0.09 V of zero in P2 and reaches -1.12 V and
++1.04 V only in P1, while the DAC drives it. The SAR now has its own V1,
+near zero in P2 and 1.1 V of either sign in ticks 3 to 13.
 
 ## Model block runs
 
