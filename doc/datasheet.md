@@ -141,12 +141,12 @@ cell, drawn from that GDS by `$PYTHON_EXE layout/picture.py`.
 
 | cell | content | area (um2) |
 |---|---|---|
-| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 115 970 |
+| `wavsti_int1` | the leaves below, joined on metal4 spines at the right | 116 580 |
 | `wavsti_ota1` | OTA1 | 18 809 |
 | `wavsti_cmfb1` | OTA1's switched-capacitor common-mode feedback and output reset switches | 4 195 |
 | `wavsti_int1_array` | CS, CF and CD with their dummy ring, and the switches around them | 21 560 |
 | `wavsti_swboot` | bootstrapped input switch, placed twice | 1 809 |
-| `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 660 |
+| `wavsti_boost` | gate booster for P2 and P4, placed twice | 1 885 |
 
 Each leaf is one row of devices under a channel of metal3 tracks, one net a
 track, with its MIM units beside the channel. Device pins rise to their track
