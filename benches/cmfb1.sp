@@ -13,7 +13,7 @@ WAVSTI integrator 1 common-mode loop gain in P2 and P1
 * gets its DC through an inductor of 1 TH, which is open at every frequency
 * analysed. The control node's source is a servo that puts the outputs at
 * VCM, the operating point that the switching sets in the modulator.
-.param phase=2 acv=1 aci=0
+.param phase=2 acv=1 aci=0 acf=0 shunt=1e-18
 .param on1={phase == 1 ? vdd : 0} on2={phase == 2 ? vdd : 0}
 .param boost={0.925*(vdd + 0.8)} boot={0.8 + 0.9*vdd}
 
@@ -36,6 +36,18 @@ Xota vgn vgp outp outn cmfbgate pbias pb rst vdd 0 wavsti_ota1
 Xcmfb outp outn cmfbsense vcm pbias p1 p1e p2 rst vdd 0 wavsti_cmfb1
 Vprobe cmfbgate cmfbsense dc 0 ac {acv}
 Iprobe 0 cmfbsense dc 0 ac {aci}
+
+* The first stage's common-mode pole is read as the closed-loop bandwidth of
+* its own resistor loop: a common-mode current goes into the first-stage
+* outputs and the load gates are read. The loads take gm times the gate
+* voltage, so that voltage over its 1 kHz value is T/(1 + T) of that loop.
+* The amplifier's outputs are held at AC ground by 1 F, because through the
+* Miller capacitors the output loop meets the first stage with its outputs
+* shorted, and because this keeps the output loop and the array out of it.
+Ifirstp 0 xota.firstp dc 0 ac {acf}
+Ifirstn 0 xota.firstn dc 0 ac {acf}
+Choldp outp 0 {shunt}
+Choldn outn 0 {shunt}
 
 * DC of the charge-held nodes
 Eservo hold 0 value={max(0, min(vdd, 1.0 + 1000*((v(outp) + v(outn))/2 - 0.8)))}
@@ -112,6 +124,18 @@ foreach configuration 2 1
   let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   set table = loop_p{$configuration}.txt
   wrdata $table t
+
+  * first stage's own common-mode loop, outputs held
+  alterparam aci = 0
+  alterparam acf = 1
+  alterparam shunt = 1
+  reset
+  ac dec 40 1k 1g
+  let gate = v(xota.loadgate)
+  set table = pole_p{$configuration}.txt
+  wrdata $table gate
+  alterparam acf = 0
+  alterparam shunt = 1e-18
 end
 .endc
 .end

@@ -13,7 +13,7 @@ WAVSTI integrator 2 common-mode loop gain in P2 and P1
 * Every node that holds only charge gets its DC through an inductor of 1 TH,
 * which is open at every frequency analysed. The control node's source is a
 * servo that puts the outputs at VCM, as the switching does in the modulator.
-.param phase=2 acv=1 aci=0
+.param phase=2 acv=1 aci=0 acf=0 shunt=1e-18
 .param on1={phase == 1 ? vdd : 0} on2={phase == 2 ? vdd : 0}
 
 * supply and references through real impedances
@@ -45,6 +45,18 @@ xcmfb outp outn cmfbsense vcm pb2 p1 p2 rst vdd 0 wavsti_cmfb2
 xnet inp inn outp outn vga vgb vcm vcmi p1 p1e p2 rst vdd 0 wavsti_int2_net
 vprobe cmfbgate cmfbsense dc 0 ac {acv}
 iprobe 0 cmfbsense dc 0 ac {aci}
+
+* The first stage's common-mode pole is read as the closed-loop bandwidth of
+* its own resistor loop: a common-mode current goes into the first-stage
+* outputs and the load gates are read. The loads take gm times the gate
+* voltage, so that voltage over its 1 kHz value is T/(1 + T) of that loop.
+* The amplifier's outputs are held at AC ground by 1 F, because through the
+* Miller capacitors the output loop meets the first stage with its outputs
+* shorted, and because this keeps the output loop and the network out of it.
+ifirstp 0 xota.xp dc 0 ac {acf}
+ifirstn 0 xota.xn dc 0 ac {acf}
+choldp outp 0 {shunt}
+choldn outn 0 {shunt}
 
 * DC of the charge-held nodes
 eservo hold 0 value={max(0, min(vdd, 1.1 + 1000*((v(outp) + v(outn))/2 - 0.8)))}
@@ -102,6 +114,18 @@ foreach configuration 2 1
   let t = ({$voltage_plot}.tv*ti - 1)/({$voltage_plot}.tv + ti + 2)
   set table = loop_p{$configuration}.txt
   wrdata $table t
+
+  * first stage's own common-mode loop, outputs held
+  alterparam aci = 0
+  alterparam acf = 1
+  alterparam shunt = 1
+  reset
+  ac dec 40 1k 1g
+  let gate = v(xota.lg)
+  set table = pole_p{$configuration}.txt
+  wrdata $table gate
+  alterparam acf = 0
+  alterparam shunt = 1e-18
 end
 .endc
 .end

@@ -1,8 +1,11 @@
-"""Common-mode loop margins"""
+"""Common-mode loop margins and the first stage's common-mode pole"""
 
+import math
 import os
 import sys
 from pathlib import Path
+
+import numpy as np
 
 from meas import loopgain, wrdata
 
@@ -12,9 +15,46 @@ CONFIGURATIONS = ("p1", "p2")
 # control node's capacitance, so its gain at 1 kHz is only about 10.
 LEAST_GAIN = 2
 
+# The load gates must follow the injected current in phase at the lowest
+# frequency, or the first stage's loop is not holding its common mode there.
+LARGEST_START_PHASE = 10
+
+
+def bandwidth(frequency, response):
+    """Frequency (Hz) where a response first falls 3 dB below its value at
+    the lowest frequency, which must be positive and nearly real."""
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.size < 3 or frequency.size != response.size:
+        raise wrdata.BadTable("a response table needs three or more points")
+    if np.any(np.diff(frequency) <= 0):
+        raise wrdata.BadTable("frequencies must rise")
+    start = response[0]
+    if start.real <= 0 or abs(math.degrees(math.atan2(start.imag, start.real))) > LARGEST_START_PHASE:
+        raise wrdata.BadTable(f"response at {frequency[0]:g} Hz is {start:.3g}, not positive and real")
+
+    # find the first fall through 3 dB, interpolated on log scales
+    magnitude = np.abs(response / start)
+    edge = 1 / math.sqrt(2)
+    below = np.nonzero(magnitude < edge)[0]
+    if below.size == 0:
+        raise wrdata.BadTable("response never falls 3 dB")
+    upper = below[0]
+    lower = upper - 1
+    share = math.log(magnitude[lower] / edge) / math.log(magnitude[lower] / magnitude[upper])
+    return math.exp(math.log(frequency[lower]) + share * math.log(frequency[upper] / frequency[lower]))
+
+
+def read_response(path):
+    table = wrdata.read(path)
+    names = list(table)
+    if len(names) != 2 or not np.iscomplexobj(table[names[1]]):
+        raise wrdata.BadTable(f"{path}: expected frequency and one complex vector, got {', '.join(names)}")
+    return table[names[0]], table[names[1]]
+
 
 def main(folder):
-    results = {}
+    results, poles = {}, {}
     for configuration in CONFIGURATIONS:
         path = Path(folder) / f"loop_{configuration}.txt"
         print(f"reading {path}", flush=True)
@@ -23,11 +63,27 @@ def main(folder):
         print(f"{configuration}: gain {abs(ratio[0]):.3g} at {frequency[0]:g} Hz, "
               f"crossover {crossover / 1e6:.3g} MHz, margin {phase_margin:.3g} deg", flush=True)
         results[configuration] = (abs(ratio[0]), crossover, phase_margin)
+
+        # first stage's common-mode pole in the same configuration
+        path = Path(folder) / f"pole_{configuration}.txt"
+        print(f"reading {path}", flush=True)
+        response = read_response(path)
+        try:
+            poles[configuration] = bandwidth(*response)
+        except wrdata.BadTable as error:
+            raise wrdata.BadTable(f"{path}: {error}") from None
+        print(f"{configuration}: first-stage common-mode pole {poles[configuration] / 1e6:.3g} MHz", flush=True)
+
     for configuration, (gain, crossover, phase_margin) in results.items():
         wrdata.figure(f"gain_{configuration}", gain)
         wrdata.figure(f"ugf_{configuration}_mhz", crossover / 1e6)
         wrdata.figure(f"pm_{configuration}_deg", phase_margin)
     wrdata.figure("pm_deg", min(phase_margin for _, _, phase_margin in results.values()))
+
+    # budget: the faster crossover against the slower pole
+    pole = min(poles.values())
+    wrdata.figure("cm_pole_mhz", pole / 1e6)
+    wrdata.figure("pole_ratio", max(crossover for _, crossover, _ in results.values()) / pole)
 
 
 if __name__ == "__main__":
