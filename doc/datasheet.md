@@ -124,6 +124,7 @@ out.
 | bootstrapped NMOS switches | A transmission gate has no conducting device on a 0.8 V node at slow_cold and 1.6 V. The input, V1 into integrator 2 and the SAR tracking move, so their switches hold a constant gate drive (ron_boot 181 ohm at slow_cold). |
 | gate-boosted NMOS switches | Constant mid-rail nodes (VCM, VQP, VQN, the P2 and P4 bottom-plate shorts) need less, so their NMOS gates are lifted to about VDD + 0.8 V by a booster (ron_boost 378 ohm). Switches near ground are plain NMOS, and VREFP is switched by an lvt PMOS. Integrator 2's plate switches have a plain NMOS beside them, which brings a plate that still holds V1 most of the way to VCM before the booster lifts the gate. |
 | integrator 1 bandwidth | Each P4 window of a sub-period is about 90 ns once the non-overlap gaps are taken, and 0.5 % of a DAC step needs about 5.3 time constants, so the loop crossover in P2 must be at least 10 MHz with 70 degrees of margin, which keeps a two-stage amplifier from ringing. The drawn OTA1 crosses at 15.3 MHz at slow_hot with 83.4 degrees (pm1), and the worst step settles to 0.162 % (settle1). |
+| common-mode loops | Each CMFB loop is broken at its control node with the differential loop closed (cmfb1, cmfb2), and must keep 55 degrees. Its crossover must also stay below half of the first stage's common-mode pole, read as the closed-loop bandwidth of that stage's resistor loop with the amplifier's outputs held at AC ground. Integrator 2 keeps 0.11 to 0.15 of its pole. Integrator 1 reads 0.56 to 0.62, because its crossover follows the load-gate bypass through the Miller capacitors, and a slower loop costs common-mode settling at slow_hot and slow_cold. |
 | `res_high_po` resistors | Never `res_xhigh_po`, whose temperature coefficient is lost in ngspice. |
 
 ## Layout

@@ -30,6 +30,8 @@ Each entry gives the symptom, its cause and the fix, for the block where it was 
 
 **Common mode 6.0 mV above VCM at slow_cold after the ordering fix.** Only slow_cold still missed, by its control-node shift (2.8 mV) and a slow recovery from reset, while slow_hot sat 4.5 mV below VCM, so no width of the fixed PMOS served both. Doubling the switched capacitors alone made the recovery faster but moved typ to -4.8 mV. Doubling the sense capacitors as well halves the output shift that any charge on the control node causes, and in ten-sample runs the measured sample then read -3.9 to 4.6 mV over the four corners.
 
+**Common-mode crossover beyond half of OTA1's first-stage common-mode pole (open).** On the extracted integrator the cmfb1 bench reads a pole_ratio of 0.56 to 0.62 over the four corners, against 0.5. The pole, the closed-loop bandwidth of the first stage's resistor loop, is 14.8 MHz at slow_hot, and the P1 crossover is 9.2 MHz there. Through the Miller capacitors the output loop's crossover is set by the same load-gate bypass as the pole. A 200 fF bypass raised the pole by half and the crossover by two thirds (schematic, typ), so only a smaller sense division can part them. A control-node capacitor to VDD does that (1.2 pF gave 0.41 to 0.42), but the charge it needs when the control node leaves its reset level appears on the outputs. At slow_cold cm_settle then read 5.3 to 6.0 mV. With 590 fF switched capacitors for a faster recovery and 1.04 pF on the control node, the budget read 0.41 to 0.46 and slow_cold read 4.4 mV, but the slower P2 loop left 5.4 mV in the first P4 window at slow_hot. A 390 fF bypass then broke settle1 at fast_cold (0.60 %). The design is unchanged. Reducing the second stage's current mismatch at the corners, which sets the control node's shift from its reset level, is the next step.
+
 ## Quantizer (SAR array, comparator, delay cell)
 
 **Offset of 5.5 mV and hysteresis on a nominal comparator.** The SR latch
