@@ -217,3 +217,112 @@ Review of the amended plan
      - minor
      - The datasheet states the residual gradient error.
      - ``doc/datasheet.md``, Layout.
+
+Review of the third landing
+---------------------------
+
+The landing with integrator 1 drawn, the model and the logic's flow was read
+again with its benches rerun at single corners, and the plan's own amendments
+for the common-mode loops, the CI budget and the decimation filter were read
+against the specification. E2, E4 and E11 are repaired in this landing; the
+others stand in ``signoff/pending`` under the key given until they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - settle at fast_cold read 0.471 % against a reference run with a 1 ns largest step. With 0.25 ns the same windows read 0.235 % and the seven DAC steps agree within 2 uV; the rest is about 0.1 mV lost at each input transfer and carried from sample to sample. The model took the worst window as a lag with the code's sign and read 77.4 dB SNDR and 78.6 dB SFDR at fast_cold.
+     - serious
+     - A reference shown converged by halving its largest step, the step error and the carried transfer error printed apart, and each taken by the model with its measured sign.
+     - Open, pending row ``settle-reference``.
+   * - E2
+     - No bench opened either common-mode loop, because pm1 held the CMFB node with a servo. Broken at the common-mode PMOS gates with the differential loop closed, the extracted integrator 1 read 61.5 / 51.1 deg (P2 / P1) at typ and 58.6 / 47.8 deg at fast_cold, and at fast_cold the output common mode rang from 0.76 to 0.87 V at about 7 MHz after every phase edge.
+     - serious
+     - Each CMFB is a cell of its own (``wavsti_cmfb1``, drawn, and ``wavsti_cmfb2``). 50 fF across each of OTA1's first-stage common-mode resistors bypasses the first stage's common-mode pole, the sense and switched capacitors are 400 fF, and the control side is switched on P1E ahead of the outputs. The crossover is still 0.56 to 0.62 of the first stage's common-mode pole against the plan's 0.5 (pending row ``wavsti:spec:cmfb1_budget``).
+     - ``cmfb1`` and ``cmfb2`` at every corner (a Tian probe at the control node, P1 and P2, integrator 1 extracted), with the own rows cmfb1_budget and cmfb2_budget; the own row cm_settle from ``settle`` holds the output common mode within 5 mV of VCM at the end of every P4 window.
+   * - E3
+     - The extraction couples the mirror gate 5.74 fF to millerp and 0.004 fF to millern, PB 3.66 / 0.06 fF to firstn / firstp, VREFN 4.20 / 0.34 fF, RST 3.21 / 0.38 fF, and OUTP and OUTN 31.0 and 22.1 fF to the CMFB node. Evening the mirror-gate coupling alone moved settle at fast_cold from 0.471 to 0.259 %.
+     - moderate
+     - Those nets routed alike to both halves or shielded.
+     - Open, pending row ``int1-symmetry``.
+   * - E4
+     - stress_supply read 76.5 mV at slow_cold and 1.6 V. The channel charge of the long 0.42/1 um pull-down of the slow clock copy was pushed onto ckground, which only that device held, and Xgroundp saw 1.676 V from drain to source at P2's falling edge. The select node and integrator 2's boosted bottom-plate switch (Vgd 2.067 V at slow_hot and 2.0 V) were next.
+     - serious
+     - The slow clock copy's pull-down is a short device on CK above a 2 um long device gated by VDD. The booster's plate ground is 3 um wide and is joined during turn-on by two devices in series on CK and on the slow copy, because the copy drops within 0.4 ns as CK rises. Integrator 2's bottom plates are pre-closed by a plain NMOS on P2 before their booster lifts.
+     - ``stress`` (switch cells, integrator 2, the SAR) and ``stress_int1`` (integrator 1 as drawn with its DAC and CMFB switches) at every corner and at 1.6 and 2.0 V; the own row turnoff holds each switch cell's turn-off to half of its non-overlap gap, from the phase generator in the same run.
+   * - E5
+     - sfdr_mismatch read OTA1's flicker floor at 39 Hz (88.9 dB at typ) and not the least seed's third harmonic (94.1 dB with the noise off).
+     - moderate
+     - SFDR under mismatch read from runs without noise.
+     - Open, pending row ``model-terms``.
+   * - E6
+     - The model's amplifier never clips, so the model can't show overload.
+     - minor
+     - Saturation at the ends of the simulated transfer.
+     - Open, pending row ``model-terms``.
+   * - E7
+     - OTA1's input capacitance (221 fF of the 399 fF at the virtual ground) is typed in.
+     - minor
+     - Taken from a run at the corner.
+     - Open, pending row ``model-terms``.
+   * - E8
+     - The 77.0 and 75.1 fF of output-to-virtual-ground wiring lie across CF, so the drawn integrator's gain is about 0.97; the model keeps it at 1.
+     - minor
+     - The wiring counts with CF in the model.
+     - Open, pending row ``model-terms``.
+   * - E9
+     - Withdrawn: make typ does print its progress every 32 conversions.
+     - none
+     - None needed.
+     - None.
+   * - E10
+     - The model holds two SPICE readers, two band integrals and a window of its own.
+     - minor
+     - One of each, and scipy's window.
+     - Open, pending row ``model-terms``.
+   * - E11
+     - d_cosim reports "XSPICE time is behind vtime" (five times in the first 60 us of a sine run, 42 ps apart), because Verilator can't roll back a rejected step.
+     - minor
+     - The dc bench counts the messages and prints the largest lead, and counts d_cosim's "simulated event is in the past" warnings as late inputs. The datasheet says what the counts mean.
+     - ``dc`` at every corner (vtime_msgs, vtime_lead_ps, late_inputs); ``tests/test_dcrun.py``.
+   * - E12
+     - The sine run had about 10 % margin on its time limit and lost every code when it hit it, because the codes were written only at the end.
+     - moderate
+     - A wide time limit and each code printed as it is decided.
+     - Open, pending row ``sine-corners``.
+   * - F1
+     - Every decimator flop on the 10.24 MHz clock would draw about 0.26 uA, so a decimating FIR to 0.45 of 10 kS/s (about 2000 flops) would break the supply row.
+     - serious
+     - The chain ends at the half-band, each stage's clock is gated on its own enable, and the digital top is held to 30 uA.
+     - Open, pending row ``decimator``.
+   * - F2
+     - The CI budget of 200 CPU minutes was already spent (312 at the last landing).
+     - serious
+     - One whole-modulator run a corner, and the README states the CPU total.
+     - The dc bench runs the model on its own run and the agree bench is gone; README, Run times.
+   * - F3
+     - A final decimating FIR would have had 12 clock cycles a tap.
+     - moderate
+     - No final FIR; the half-band and the corrector have 512 cycles an output at OSR 64.
+     - Open, pending row ``decimator``.
+   * - F4
+     - Words at 10 kS/s carried a 4.5 kHz band and let a 5.2 kHz input fold in attenuated by only 23.5 dB.
+     - moderate
+     - Words at four times the band edge, the whole 5 kHz band flat within 0.01 dB.
+     - Open, pending row ``decimator``.
+   * - F5
+     - On the drawn OTA1 the CMFB capacitors, switches and PMOS gates sat on one internal net of one leaf, so no bench could break the loop.
+     - moderate
+     - The CMFB network is a leaf of its own, ``wavsti_cmfb1``, joined to the OTA1 leaf in the top cell.
+     - ``cmfb1`` at every corner on the extracted leaves; DRC and LVS of ``wavsti_cmfb1`` in ``signoff/wavsti_int1.toml``.
+   * - F6
+     - The decimator's 0.2 dB noise row only bites on a noiseless stream: an 18-bit word adds 0.25 dB at OSR 64 and 4.7 dB at OSR 128 on an ideal one.
+     - minor
+     - The row runs on a noiseless model stream, with W about 22 bits.
+     - Open, pending row ``decimator``.

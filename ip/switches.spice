@@ -70,7 +70,7 @@ Xgroundl groundlo VDD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 ad=0.12 as=0.12
 * boost capacitor
 * Its charge is shared with about 60 fF on G at a full gate load. With low
 * capacitance at ss, 125 C and 1.6 V, 525 fF left 614 ohm in the boosted switch.
-Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 660 fF, 564 ohm there
+Xcboost top bot sky130_fd_pr__cap_mim_m3_1 W=18 L=18 $ 660 fF, 529 ohm there
 Cbotpar bot VSS 25f
 
 * charge it to VDD while CK is low

@@ -35,7 +35,8 @@ are listed in `signoff/pending`.
 | file | subcircuit | content |
 |---|---|---|
 | `ip/bias.spice` | `wavsti_bias` | beta multiplier with start-up, lvt PMOS mirrors |
-| `ip/ota1.spice`, `ip/ota2.spice` | `wavsti_ota1`, `wavsti_ota2` | two-stage Miller OTAs, lvt PMOS input pairs, switched-capacitor CMFB |
+| `ip/ota1.spice`, `ip/ota2.spice` | `wavsti_ota1`, `wavsti_ota2` | two-stage Miller OTAs, lvt PMOS input pairs |
+| `ip/ota1.spice`, `ip/ota2.spice` | `wavsti_cmfb1`, `wavsti_cmfb2` | each OTA's switched-capacitor CMFB and output reset switches, a cell of its own so that a bench can break the loop at the control node |
 | `ip/switches.spice` | `wavsti_swboot`, `wavsti_boost` | bootstrapped switch, gate booster |
 | `ip/int1.spice` | `wavsti_int1`, `wavsti_int1_array` | integrator 1 with the split-time DAC (15 MIM units a side); the array leaf holds the capacitors and plain switches |
 | `ip/int2.spice` | `wavsti_int2` | integrator 2 |
