@@ -45,14 +45,6 @@ def bandwidth(frequency, response):
     return math.exp(math.log(frequency[lower]) + share * math.log(frequency[upper] / frequency[lower]))
 
 
-def read_response(path):
-    table = wrdata.read(path)
-    names = list(table)
-    if len(names) != 2 or not np.iscomplexobj(table[names[1]]):
-        raise wrdata.BadTable(f"{path}: expected frequency and one complex vector, got {', '.join(names)}")
-    return table[names[0]], table[names[1]]
-
-
 def main(folder):
     results, poles = {}, {}
     for configuration in CONFIGURATIONS:
@@ -67,7 +59,7 @@ def main(folder):
         # first stage's common-mode pole in the same configuration
         path = Path(folder) / f"pole_{configuration}.txt"
         print(f"reading {path}", flush=True)
-        response = read_response(path)
+        response = loopgain.read_loop(path)
         try:
             poles[configuration] = bandwidth(*response)
         except wrdata.BadTable as error:
