@@ -97,70 +97,108 @@ slow_cold 1.6 V, 1.6 V and 0.58 V, where a charged booster holds about 1.6 V).
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone with an
-empty HOME at commit 5cb2d1f (CI in the tables), except where another run is
-named. pm1, pm1_p2, settle1, the dc rows (func_dc, stab_o1, stab_o2, idd,
-first_codes), the model rows and agree simulate integrator 1, its OTA1 leaf and its array leaf from the
-netlists that `signoff extract` writes from the drawn layout (extracted); the
-other blocks in them, and every other figure, are from the schematic.
+empty HOME at commit 20034de (CI in the tables), except where another run is
+named. pm1, pm1_p2, headroom_ota1, settle1, cmfb1, cmfb1_budget, cm_settle,
+the dc rows (func_dc, stab_o1, stab_o2, idd, first_codes, agree) and the model
+rows simulate integrator 1, its OTA1 leaf, its CMFB leaf and its array leaf
+from the netlists that `signoff extract` writes from the drawn layout
+(extracted); the other blocks in them, and every other figure, are from the
+schematic. signoff's own table says "on the schematic" for these rows as
+well, because the rest of each deck is schematic; its note "run with the
+configured netlist: wavsti_cmfb1, wavsti_int1, wavsti_int1_array,
+wavsti_ota1" names the extracted cells.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
 | func_typ, SNDR of the sine run | >= 72 dB | 95.3 | 92.9 | 95.0 | | make sine at commit 4b1b124 (typ, slow_hot) and e861359 (slow_cold), schematic |
-| func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.045 | 0.045 | 0.045 | CI, extracted |
-| stab_o1, V1 distance to a rail from t = 0 | >= 0.2 V | | 0.268 | 0.251 | | CI, extracted |
-| stab_o2, V2 distance to a rail from t = 0 | >= 0.2 V | | 0.589 | 0.528 | | CI, extracted |
-| idd, supply current | <= 0.8 mA | 0.435 | | | | CI, extracted |
-| pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 82.1 | 83.4 | 86.3 | 81.4 | CI, extracted |
-| pm2, integrator 2 (lower of P1 and P2) | >= 55 deg | 88.5 | 88.3 | 89.8 | 88.3 | CI |
-| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.162 | 0.110 | | CI, extracted |
-| cmp_offset, sigma of 30 samples | <= 5 mV | 1.91 | | | | CI |
+| func_dc, mean error at 0.8 FS | <= 1 % | 0.045 | 0.179 | 0.045 | 0.179 | CI, extracted |
+| stab_o1, V1 distance to a rail from t = 0 | >= 0.2 V | | 0.268 | 0.258 | | CI, extracted |
+| stab_o2, V2 distance to a rail from t = 0 | >= 0.2 V | | 0.572 | 0.524 | | CI, extracted |
+| idd, supply current | <= 0.8 mA | 0.433 | | | | CI, extracted |
+| pm1, integrator 1 (lower of P1 and P2) | >= 55 deg | 78.4 | 80.1 | 84.2 | 77.0 | CI, extracted |
+| pm2, integrator 2 (lower of P1 and P2) | >= 55 deg | 88.4 | 88.3 | 89.8 | 88.2 | CI |
+| cmfb1, integrator 1's CMFB loop (lower of P1 and P2) | >= 55 deg | 95.8 | 98.1 | 99.6 | 93.2 | CI, extracted |
+| cmfb2, integrator 2's CMFB loop (lower of P1 and P2) | >= 55 deg | 98.9 | 99.6 | 98.8 | 98.6 | CI |
+| settle1, worst of the seven DAC steps | <= 0.5 % | | 0.082 | 0.019 | | CI, extracted |
+| cmp_offset, sigma of 30 samples | <= 5 mV | 1.93 | | | | CI |
 | startup_iref | >= 2 uA | 10.5 | 10.2 | 7.9 | 11.4 | CI |
 | startup_time | <= 20 us | 4.36 | 4.37 | 4.49 | 4.45 | CI |
 
+The cmfb benches break each OTA's common-mode loop at its control node with
+a double-injection probe, with the differential loop closed and the
+capacitors of the phase connected, in the P1 and the P2 configuration. The
+crossovers of integrator 1's loop are 11.1 / 7.2 MHz (P1 / P2) at typ,
+9.2 / 6.0 at slow_hot, 9.5 / 6.9 at slow_cold and 13.7 / 8.8 at fast_cold
+(CI, extracted).
+
 The model rows come from the command bench `model`, which runs the block
-decks at the corner (OTA1 and integrator 1 extracted), reads every capacitor
-from the netlist that signoff supplies, and simulates 2^16 samples of the
-loop as built for each of its runs. Its noise is an estimate: the amplifiers'
-densities come from `.noise` with their loops closed in P2. agree compares
-the mean code over 64 cycles of a transistor run at 0.37 FS with the model's
-at the same input and corner, with the model's noise off, because the
-transient is noiseless. The mean of 64 codes moves in steps of 2/(7 x 64)
-of Vr, 0.223 % of full scale, so 0.223 % is one code step in 64
-conversions. The datasheet describes the model.
+decks at the corner (OTA1, its CMFB and integrator 1 extracted), reads every
+capacitor from the netlist that signoff supplies, and simulates 2^16 samples
+of the loop as built for each of its runs. Its noise is an estimate: the
+amplifiers' densities come from `.noise` with their loops closed in P2.
+agree is printed by the dc bench (`python3 -m model.dcbench`): after the
+64-cycle transistor run at 0.8 FS it makes the same block runs and runs the
+model at the same input and corner with its noise off, because the
+transient is noiseless, and compares the mean codes. The mean of 64 codes
+moves in steps of 2/(7 x 64) of Vr, 0.223 % of full scale, so 0.223 % is one
+code step in 64 conversions. The datasheet describes the model.
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
-| sndr, 1.006 kHz at -3 dBFS over 5 kHz | >= 72 dB | 81.8 | 80.3 | 82.8 | 77.4 | model, CI |
-| sfdr_mismatch, least of 20 seeds | >= 78 dB | 88.9 | 86.4 | 89.4 | 78.6 | model, CI |
-| dr, dynamic range (stretch) | >= 80 dB | 85.1 | 84.5 | 87.0 | 85.9 | model, CI |
-| agree, model against transistors at 0.37 FS, 64 cycles | <= 1 % | 0.000 | 0.000 | 0.223 | 0.223 | CI, extracted |
+| sndr, 1.006 kHz at -3 dBFS over 5 kHz | >= 72 dB | 81.9 | 80.9 | 83.6 | 82.4 | model, CI |
+| sfdr_mismatch, least of 20 seeds | >= 78 dB | 88.9 | 87.9 | 91.1 | 89.9 | model, CI |
+| dr, dynamic range (stretch) | >= 80 dB | 85.3 | 84.5 | 87.0 | 85.9 | model, CI |
+| agree, model against transistors on the dc run at 0.8 FS, 64 cycles | <= 1 % | 0.000 | 0.223 | 0.000 | 0.223 | CI, extracted |
 
-At typ the model reads 81.8 dB with its noise, and the noiseless transistor
+At typ the model reads 81.9 dB with its noise, and the noiseless transistor
 sine run (`make typ` at commit 4b1b124, schematic, before the drawn
-integrator entered the modulator's decks) read 95.3 dB. A `make typ` on the
-current circuit was stopped unfinished (see `signoff/pending`).
+integrator entered the modulator's decks) read 95.3 dB. No sine run has
+been made on the current circuit (see `signoff/pending`). The model's
+fast_cold figures rest on a settling residue that the next landing shows
+converged (settle-reference in `signoff/pending`).
 
 The project's own rows, from the design review:
 
 | row | limit | typ | slow_hot | slow_cold | fast_cold | run |
 |---|---|---|---|---|---|---|
 | first_codes, first four codes against the sampled sums | 0 | 0 | 0 | 0 | 0 | CI, extracted |
-| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 51.7 / 43.3 | 63.9 / 64.7 | 76.5 / 49.2 | 37.7 / 42.3 | CI, unmet |
-| stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.38 / 1.62 | 1.38 / 1.67 | 1.38 / 1.64 | 1.37 / 1.58 | CI |
+| cm_settle, integrator 1's output common mode against VCM at each P4 window's end | <= 5 mV | 2.83 | 4.44 | 4.34 | 1.75 | CI, extracted |
+| cmfb1_budget, CMFB crossover over the first stage's common-mode pole, integrator 1 | <= 0.5 | 0.592 | 0.623 | 0.624 | 0.564 | CI, extracted, unmet (listed) |
+| cmfb2_budget, the same for integrator 2 | <= 0.5 | 0.127 | 0.142 | 0.151 | 0.112 | CI |
+| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 30.0 / 41.9 | 28.2 / 37.4 | 37.3 / 42.5 | 31.5 / 42.5 | CI |
+| stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.37 / 1.63 | 1.38 / 1.67 | 1.38 / 1.62 | 1.37 / 1.59 | CI |
+| stress_int1_supply, as stress_supply for integrator 1 as drawn (1.6 / 2.0 V) | <= 50 mV | 29.4 / 41.3 | 27.8 / 36.9 | 43.6 / 41.6 | 31.1 / 41.8 | CI |
+| stress_int1_vbs (1.6 / 2.0 V) | <= 1.95 V | 1.36 / 1.63 | 1.36 / 1.66 | 1.36 / 1.45 | 1.36 / 1.58 | CI |
+| turnoff, a switch cell's turn-off over its non-overlap gap | <= 0.5 | 0.203 | 0.191 | 0.134 | 0.234 | CI |
 | ron_boot, bootstrapped switch | <= 1000 ohm | | | 181 | | CI |
-| ron_boost, boosted NMOS on a mid-rail node | <= 600 ohm | | | 408 | | CI |
+| ron_boost, boosted NMOS on a mid-rail node | <= 600 ohm | | | 378 | | CI |
 | ron_nmos, plain NMOS near ground | <= 600 ohm | | | 325 | | CI |
 | ron_pmos, lvt PMOS on VREFP | <= 3000 ohm | | | 2021 | | CI |
 | headroom_ota1, Vds beyond saturation | >= 0.1 V | | | 0.156 | | CI, extracted |
 | headroom_ota2 | >= 0.1 V | | | 0.246 | | CI |
 | headroom_bias | >= 0.1 V | | | 0.478 | | CI |
-| pm1_p2, integrator 1 in P2 | >= 70 deg | 85.0 | 85.8 | 86.3 | 84.6 | CI, extracted |
+| pm1_p2, integrator 1 in P2 | >= 70 deg | 82.9 | 83.7 | 84.2 | 82.5 | CI, extracted |
 | valid_stuck, precharges without VALID falling | 0 | 0 | 0 | 0 | 0 | CI |
 | valid_early, VALID ahead of the decision | 0 | 0 | 0 | 0 | 0 | CI |
-| cmp_decide, clock to VALID at 1 mV | <= 30 ns | 2.98 | 3.93 | 4.48 | 2.51 | CI |
+| cmp_decide, clock to VALID at 1 mV | <= 30 ns | 2.98 | 3.92 | 4.48 | 2.51 | CI |
 | sar_sign, trial thresholds of the wrong sign | 0 | 0 | 0 | 0 | 0 | CI |
-| int2_gain, step gain of integrator 2 | 0.99 to 1.01 | 1.003 | 1.006 | 0.999 | 1.001 | CI |
+| int2_gain, step gain of integrator 2 | 0.99 to 1.01 | 1.003 | 1.006 | 0.999 | 1.002 | CI |
 | sardly_rise, SAR delay cell | 1 to 10 ns | 1.58 | 1.36 | 1.94 | 1.91 | CI |
+
+The stress rows are judged at 1.6 and 2.0 V at each corner with no time
+allowance: the largest value at any time point counts. The stress bench
+takes the switch cells, integrator 2 and the SAR array; stress_int1 takes
+integrator 1 as drawn, its DAC, its CMFB and its boosters.
+
+The dc bench also prints what d_cosim reports about the logic's inputs
+(figures, no limit; the datasheet's section "Logic in the transistor runs"
+says what they mean):
+
+| figure | typ | slow_hot | slow_cold | fast_cold | run |
+|---|---|---|---|---|---|
+| vtime_msgs, "XSPICE time is behind vtime" messages | 213 | 148 | 118 | 487 | CI, extracted |
+| vtime_lead_ps, largest lead of vtime | 22 186 | 27 725 | 29 325 | 37 834 | CI, extracted |
+| late_inputs, inputs that d_cosim reported in the past | 0 | 0 | 0 | 0 | CI, extracted |
 
 The control logic runs in Icarus Verilog against a model in its testbench
 (`make logic`). One conversion in ten gets a decision after P1 and one in ten
@@ -177,7 +215,7 @@ checks that P2 and RST are high during the power-on hold.
 | flow_hold, worst hold slack, 5 % derate | >= 0 ns | 0.203 | CI |
 | flow_violations, left by the detailed router | 0 | 0 | CI |
 | logic_idd, routed logic's supply current at typical, 1.8 V, 1200 conversions | recorded | 0.00987 mA (17.8 uW) | CI |
-| supply_idd_ma (goal), idd + logic_idd | <= 0.8 mA | 0.445 | CI |
+| supply_idd_ma (goal), idd + logic_idd | <= 0.8 mA | 0.443 | CI |
 
 `make flow` runs the kit's stock OpenROAD flow (sky130hd) on the logic and
 times the routed netlist with its parasitics at ss 100 C and -40 C at 1.6 V
@@ -190,27 +228,31 @@ logic draws 17.8 uW (9.9 uA), which the goal supply_idd_ma adds to idd and
 holds to 0.8 mA.
 
 Integrator 1 drawn (`signoff/wavsti_int1.toml`, SIGNOFF PASS in CI):
-int1_settle on the drawn block, extracted, reads 0.186 % at slow_hot and
-0.125 % at slow_cold against 0.5 %. DRC
-(Magic and the kit's KLayout deck), netgen LVS and C-only extraction pass for
-all five drawn cells (wavsti_int1, wavsti_ota1, wavsti_int1_array,
-wavsti_swboot and wavsti_boost). Its layout is `doc/int1_layout.png` and the datasheet's Layout
-section.
+int1_settle on the drawn block, extracted, reads 0.087 % at slow_hot and
+0.023 % at slow_cold against 0.5 %, and its cm_settle 2.89, 4.50, 4.40 and
+1.84 mV at typ, slow_hot, slow_cold and fast_cold against 5 mV. DRC (Magic
+and the kit's KLayout deck), netgen LVS and C-only extraction pass for all
+six drawn cells (wavsti_int1, wavsti_ota1, wavsti_cmfb1, wavsti_int1_array,
+wavsti_swboot and wavsti_boost). Its layout is `doc/int1_layout.png` and the
+datasheet's Layout section.
 
 Planted faults, each a patch that signoff applies to a copy (CI):
 
 | patch | slip | caught by |
 |---|---|---|
-| `tests/faults/logic_no_charge.patch` | P2 no longer opens during the reset samples | logic_failures |
-| `tests/faults/cmp_small_pair.patch` | comparator input pair drawn at 4/0.35 um | cmp_offset |
+| `tests/faults/logic_no_charge.patch` | P2 no longer opens during the reset samples | logic_failures (1) |
+| `tests/faults/cmp_small_pair.patch` | comparator input pair drawn at 4/0.35 um | cmp_offset (sigma 5.53 mV over 30 samples at typ) |
 | `tests/faults/int1_crossed_inputs.patch` | virtual grounds crossed at OTA1's inputs in the layout | LVS of wavsti_int1 |
-| `tests/faults/int2_half_cf2.patch` | integrator 2 drawn with one CF2 unit a side instead of two | sndr (the model reads 45.2 dB at typ in a trial run at bcc7ab4) |
+| `tests/faults/int2_half_cf2.patch` | integrator 2 drawn with one CF2 unit a side instead of two | sndr (41.0 to 57.0 dB over the four corners) |
 
 Runs outside CI:
 
 | run | commit | figures |
 |---|---|---|
-| model at every corner, integrator 1 extracted | bcc7ab4 | the model rows above; 240 s of one core a corner, 200 s of it the block runs (190 s the settle deck) |
+| dc bench at typ, integrator 1 extracted, clock from a digital source, vntol 1e-4 | 512b4c9 | func_dc 0.045 %, stab_o1 0.272 V, stab_o2 0.509 V, idd 0.434 mA, first_codes 0, agree 0.000 %, vtime 170 messages with a 30 969 ps lead, late_inputs 0, 1034 s of CPU |
+| dc bench at slow_cold, the same | 512b4c9 | func_dc 0.045 %, stab_o1 0.252 V, stab_o2 0.523 V, idd 0.295 mA, agree 0.000 %, vtime 177 messages with a 33 561 ps lead, 1254 s of CPU |
+| make accuracy, 16 conversions at typ, integrator 1 extracted | 512b4c9 | V1 increment error 9.61 uV rms, 15.1 uV at most, codes identical (the table below) |
+| model at every corner, integrator 1 extracted | bcc7ab4 | 240 s of one core a corner, 200 s of it the block runs (190 s the settle deck) |
 | routed logic with OpenSTA's SDF cell delays at typical (Icarus, no interconnect delays) | 4699a84 | 17.80 uW against 17.77 uW without delays |
 | sine run at typ, schematic | e861359 | 86.8 dB over 5 kHz (before the switch cells of 3ca6824 and 8e75251) |
 | sine run at slow_cold, schematic (make corners) | e861359 | 95.0 dB |
@@ -219,45 +261,59 @@ Runs outside CI:
 | sine run at fast_cold, schematic | 4b1b124 | stopped at 160 of about 710 conversions after 57 minutes, no figure (see `signoff/pending`) |
 | make mismatch at typ, five samples, integrator 1 extracted | b239864 | func_dc 0.045 to 0.49 %, stab_o1 0.265 to 0.303 V, stab_o2 0.46 to 0.53 V, first_codes 0 |
 | make mismatch at slow_cold, five samples, integrator 1 extracted | b239864 | func_dc 0.045 to 0.27 %, stab_o1 0.225 to 0.264 V, stab_o2 0.48 to 0.52 V, first_codes 0 |
-| make accuracy, 16 conversions at typ, schematic | e47006e | V1 increment error 8.8 uV rms, 15.3 uV at most, codes identical |
 | dc at ff, 125 C, 1.6 V, high RC (crossing), schematic | e47006e | stab_o1 0.210 V, first_codes 0, func_dc 0.045 % |
-| every block bench at the four crossings, pm1 and settle extracted | 14b8070 | every row met except ron_boost, 611 ohm at ss, 125 C, 1.6 V, low RC against 600 ohm (listed); settle1 0.371 % at worst (ff, 125 C, 1.6 V), pm1 79.4 deg at worst |
+| every block bench at the four crossings, pm1 and settle extracted | 14b8070 | every row met except ron_boost, 611 ohm at ss, 125 C, 1.6 V, low RC against 600 ohm; settle1 0.371 % at worst (ff, 125 C, 1.6 V), pm1 79.4 deg at worst |
+| ron deck at ss, 125 C, 1.6 V, low RC, by hand with the kit's low-RC files, schematic | 1ec27fd | ron_boost 528.6 ohm with the 660 fF booster |
+| stress and turnoff at the four crossings, schematic | 7c825b3 | stress_supply at most 46.0 mV, turnoff at most 0.244 |
 
 The sine runs predate the drawn integrator in the modulator's decks, the
-isolated bootstrap cascode and the reset short of OTA1's first stage. Their
-code streams were read with the reader of commit e926190, which fits the
-second and third harmonics (the run's own copy of the older reader gave
-96.3 dB at typ and 92.1 dB at slow_hot). The
-model rows, the logic's current and the open items are in `signoff/pending`.
+isolated bootstrap cascode, the reset short of OTA1's first stage, the
+split CMFB cells and the stress fixes. Their code streams were read with the
+reader of commit e926190, which fits the second and third harmonics (the
+run's own copy of the older reader gave 96.3 dB at typ and 92.1 dB at
+slow_hot). The open items are in `signoff/pending`.
 
 ## Run times
 
 The whole modulator has about 700 transistors and, with device bypass off,
-takes 12 to 20 s of one core for each sample, so its benches dominate. The
-64-sample dc run takes about 17 minutes of one core at typ on a quiet machine. The CI run at commit 5cb2d1f on 8 cores took 53 minutes of wall
-time (3182 s) and 312 minutes of CPU (310 user, 2 system), with two of
-another agree run's corners sharing the machine for its first ten minutes,
-and ended SIGNOFF OPEN for `signoff/wavsti.toml` and SIGNOFF PASS for
-`signoff/wavsti_int1.toml`. Most of it is the four dc runs and the four
-agree runs in parallel, each a 64-sample transistor run of 22 to 25 minutes
-with integrator 1 extracted; each agree run then makes its block runs
-(about 200 s), as the model bench does at every corner, and the planted
-faults took 527 s. On two cores the eight long runs alone would take about
-1 h 50 min by estimate (not run), inside CI's 2 hours but with little left.
+takes 13 to 20 s of one core for each sample, so its benches dominate. The
+CI run at commit 20034de on 8 cores took 48 min 48 s of wall time and 216
+minutes of CPU (214.1 user, 1.9 system), with nothing else on the machine,
+and ended SIGNOFF OPEN for `signoff/wavsti.toml` (open: func_typ and
+cmfb1_budget, both listed) and SIGNOFF PASS for `signoff/wavsti_int1.toml`.
+The CI run at commit 5cb2d1f, which still made four agree runs beside the
+four dc runs, took 53 minutes and 312 minutes of CPU. Most of it is the four dc runs in parallel,
+each a 64-sample transistor run with integrator 1 extracted followed by the
+block runs and the model at its corner: 1387, 1240, 1536 and 1707 s of CPU
+at typ, slow_hot, slow_cold and fast_cold. The planted faults took 539 s
+and `signoff/wavsti_int1.toml` about 4 minutes. On two cores the four dc
+runs alone would take about 50 minutes by estimate (not run), and the whole
+CI about 1 h 50 min, inside CI's 2 hours but with little left.
+
+In every whole-modulator deck the logic's clock and reset come from a
+digital source (`d_source`, table `build/cosim/wavsti_clock.txt`, written by
+`make cosim`) straight into d_cosim, in place of an analog pulse and its
+bridge, and the decks run with vntol 1e-4. `make accuracy` compares the
+first 16 conversions of the sine deck at typ with a reference at reltol
+1e-5, abstol 1e-12, vntol 1e-8, chgtol 1e-17 and trtol 1 (commit 1f51ccc,
+6725 s of CPU):
+
+| deck | commit | Newton iterations | time points | points a sample | CPU | V1 increment error, rms / most | codes |
+|---|---|---|---|---|---|---|---|
+| analog clock, vntol 1e-6 | e03ad3e | 161 003 | 33 751 | 1 496 | 246 s | 8.44 / 16.8 uV | all right |
+| digital clock, vntol 1e-6 | 1f51ccc | 128 032 | 19 797 | 1 155 | 226 s | 9.40 / 15.2 uV | all right |
+| digital clock, vntol 1e-4 | 512b4c9 | 122 251 | 19 737 | 1 153 | 170 s | 9.61 / 15.1 uV | all right |
+
+The modulator decks also run with `bypass=0`, `chgtol=3e-14` and `xtrtol` 2
+(`benches/modulator.inc`). d_cosim prints "XSPICE time is behind vtime"
+when ngspice rejects a step that the logic has already advanced through; in
+CI's dc runs the largest lead is 22 to 38 ns, and no input reached d_cosim
+in the past (late_inputs 0 at every corner). At typ (commit 512b4c9) every
+lead longer than 100 ps ended on a rising clock edge (the datasheet's
+section "Logic in the transistor runs").
 
 The sine run is kept out of CI. Its record is one tone period: the reset,
 four charge samples, two start-up samples, 64 settling samples and 640
 samples read, 1131 us of simulated time. At typ it took 3 h 21 min of wall
-time on one core with other runs on the machine. It prints its progress every
-32 conversions.
-
-The modulator decks run with `bypass=0`, `chgtol=3e-14` and `xtrtol` 2
-(`benches/modulator.inc`). `make accuracy` compares the first 16 conversions
-of the sine run at these settings with a run at reltol 1e-5, abstol 1e-12,
-vntol 1e-8, chgtol 1e-17 and trtol 1: V1's increment from sample to sample
-differs by 8.8 uV rms (15.3 uV at most) and every code agrees. The
-reference took 106 minutes of wall time on one core and the decks' run 4.5
-minutes, both beside other runs. ngspice prints the occasional
-"XSPICE time is behind vtime" from d_cosim (470 times in the sine run at
-typ, each a few picoseconds); the runs complete and their codes are read at
-the P1 edges.
+time on one core with other runs on the machine (commit 4b1b124). It prints
+its progress every 32 conversions.

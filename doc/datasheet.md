@@ -13,13 +13,13 @@ same capacitor, so the feedback is linear without dynamic element matching.
 
 | parameter | condition | value | source |
 |---|---|---|---|
-| SNDR, 1 kHz at -3 dBFS, 5 kHz band | worst corner (fast_cold) | 77.4 dB | model, integrator 1 extracted |
-| SNDR, 1 kHz at -3 dBFS, 5 kHz band | typ | 81.8 dB model, 95.3 dB noiseless transient | model; schematic sine run |
-| SFDR, 20 capacitor-mismatch seeds, no DEM | worst seed, worst corner (fast_cold) | 78.6 dB | model |
-| dynamic range, 5 kHz band | worst corner (slow_hot) | 84.5 dB | model |
-| mean output at DC, 64 cycles | 0.8 FS, every corner | within 0.045 % of FS | transistors, integrator 1 extracted |
-| model against transistors, mean over 64 cycles | the dc run's 0.8 FS, typ and slow_cold | 0.000 % of FS (a code step in 64 is 0.223 %) | model and transistors, extracted, dc bench at commit 512b4c9 |
-| supply current | typ, 1.8 V, 27 C | 0.435 mA analog + 0.010 mA logic | transistors, extracted; routed logic |
+| SNDR, 1 kHz at -3 dBFS, 5 kHz band | worst corner (slow_hot) | 80.9 dB | model, integrator 1 extracted, CI at commit 20034de |
+| SNDR, 1 kHz at -3 dBFS, 5 kHz band | typ | 81.9 dB model, 95.3 dB noiseless transient | model (CI at 20034de); schematic sine run at commit 4b1b124 |
+| SFDR, 20 capacitor-mismatch seeds, no DEM | worst seed, worst corner (slow_hot) | 87.9 dB | model, CI at 20034de |
+| dynamic range, 5 kHz band | worst corner (slow_hot) | 84.5 dB | model, CI at 20034de |
+| mean output at DC, 64 cycles | 0.8 FS, every corner | within 0.179 % of FS | transistors, integrator 1 extracted, CI at 20034de |
+| model against transistors, mean over 64 cycles | the dc run's 0.8 FS, every corner | at most 0.223 % of FS (one code step in 64) | model and transistors, extracted, CI at 20034de |
+| supply current | typ, 1.8 V, 27 C | 0.433 mA analog + 0.010 mA logic | transistors, extracted (CI at 20034de); routed logic |
 | supply, temperature | | 1.6 to 2.0 V, -40 to 125 C | |
 
 The SNDR of the model includes kT/C and amplifier noise, the latter an
@@ -209,49 +209,59 @@ All six cells pass the kit's KLayout DRC deck and Magic's full rules with no
 error, and netgen LVS matches each of them; the planted crossing of the
 virtual grounds at OTA1's inputs (`tests/faults/int1_crossed_inputs.patch`)
 fails LVS of the top cell. Areas are the bounding boxes that LVS reports.
-The figures below come from the CI run at commit 5cb2d1f, on the extracted
+The figures below come from the CI run at commit 20034de, on the extracted
 netlists.
 
 | figure | bench, configuration | typ | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|---|
-| int1_settle, worst of the seven DAC steps | settle, `signoff/wavsti_int1.toml` | | 0.186 % | 0.125 % | |
-| pm1, lower of P1 and P2 | pm1, `signoff/wavsti.toml` | 82.1 deg | 83.4 deg | 86.3 deg | 81.4 deg |
-| pm1_p2, P2 | pm1, `signoff/wavsti.toml` | 85.0 deg | 85.8 deg | 86.3 deg | 84.6 deg |
-| crossover in P2 | pm1, `signoff/wavsti.toml` | 21.0 MHz | 15.3 MHz | 16.2 MHz | 30.3 MHz |
+| int1_settle, worst of the seven DAC steps | settle, `signoff/wavsti_int1.toml` | | 0.087 % | 0.023 % | |
+| cm_settle, output common mode against VCM | settle, `signoff/wavsti_int1.toml` | 2.89 mV | 4.50 mV | 4.40 mV | 1.84 mV |
+| pm1, lower of P1 and P2 | pm1, `signoff/wavsti.toml` | 78.4 deg | 80.1 deg | 84.2 deg | 77.0 deg |
+| pm1_p2, P2 | pm1, `signoff/wavsti.toml` | 82.9 deg | 83.7 deg | 84.2 deg | 82.5 deg |
+| crossover in P2 | pm1, `signoff/wavsti.toml` | 20.9 MHz | 15.2 MHz | 16.1 MHz | 30.1 MHz |
+| cmfb1, common-mode loop, lower of P1 and P2 | cmfb1, `signoff/wavsti.toml` | 95.8 deg | 98.1 deg | 99.6 deg | 93.2 deg |
+| cmfb1_budget, crossover over common-mode pole | cmfb1, `signoff/wavsti.toml` | 0.592 | 0.623 | 0.624 | 0.564 |
 | headroom_ota1 | pm1, `signoff/wavsti.toml` | 0.400 V | 0.262 V | 0.156 V | 0.498 V |
-| func_dc, mean error at 0.8 FS | dc, `signoff/wavsti.toml` | 0.045 % | 0.045 % | 0.045 % | 0.045 % |
-| stab_o1, V1 distance to a rail | dc, `signoff/wavsti.toml` | | 0.268 V | 0.251 V | |
+| func_dc, mean error at 0.8 FS | dc, `signoff/wavsti.toml` | 0.045 % | 0.179 % | 0.045 % | 0.179 % |
+| stab_o1, V1 distance to a rail | dc, `signoff/wavsti.toml` | | 0.268 V | 0.258 V | |
+
+cmfb1_budget misses its 0.5 at every corner and is listed in
+`signoff/pending`.
 
 ## Results by corner
 
 The corners are typ (tt, 1.8 V, 27 C), slow_hot (ss, 1.6 V, 125 C, high R
 and C), slow_cold (ss, 1.6 V, -40 C, high R and C) and fast_cold (ff, 2.0 V,
 -40 C, low R and C). Model figures come from `signoff sim
-signoff/wavsti.toml model` in the CI run at commit 5cb2d1f (the same as
-at commit bcc7ab4), whose block runs simulate
-OTA1 and integrator 1 from their extracted netlists and every other block
-from its schematic. The transistor figures come from the CI run that the
-README names.
+signoff/wavsti.toml model` in the CI run at commit 20034de, whose block runs
+simulate OTA1, its CMFB and integrator 1 from their extracted netlists and
+every other block from its schematic. The transistor figures come from the
+same CI run.
 
 | figure | limit | typ | slow_hot | slow_cold | fast_cold | source |
 |---|---|---|---|---|---|---|
-| SNDR, 1.006 kHz at -3 dBFS, 5 kHz band | >= 72 dB | 81.8 | 80.3 | 82.8 | 77.4 | model, estimate of noise |
-| SFDR, least of 20 mismatch seeds | >= 78 dB | 88.9 | 86.4 | 89.4 | 78.6 | model |
-| SFDR without mismatch | | 90.7 | 88.4 | 91.7 | 79.2 | model |
-| dynamic range | >= 80 dB (stretch) | 85.1 | 84.5 | 87.0 | 85.9 | model |
-| OTA1 DC gain about zero output | | 63.5 dB | 63.0 dB | 62.9 dB | 64.0 dB | block run, extracted |
+| SNDR, 1.006 kHz at -3 dBFS, 5 kHz band | >= 72 dB | 81.9 | 80.9 | 83.6 | 82.4 | model, estimate of noise |
+| SFDR, least of 20 mismatch seeds | >= 78 dB | 88.9 | 87.9 | 91.1 | 89.9 | model |
+| SFDR without mismatch | | 90.7 | 89.7 | 92.9 | 91.8 | model |
+| dynamic range | >= 80 dB (stretch) | 85.3 | 84.5 | 87.0 | 85.9 | model |
+| OTA1 DC gain about zero output | | 63.6 dB | 63.0 dB | 62.9 dB | 64.1 dB | block run, extracted |
 | OTA2 DC gain about zero output | | 59.5 dB | 58.4 dB | 59.0 dB | 60.1 dB | block run, schematic |
-| settling residue of the worst DAC step | | 0.071 % | 0.162 % | 0.110 % | 0.471 % | settle deck, extracted |
-| SNDR of the sine run | | 95.3 | 92.9 | 95.0 | | transistors, schematic, noiseless |
-| mean error at 0.8 FS over 64 cycles | <= 1 % | 0.045 % | 0.045 % | 0.045 % | 0.045 % | transistors, extracted |
-| model against transistors on the dc run, 0.8 FS, 64 cycles | <= 1 % | 0.000 % | | 0.000 % | | model and transistors, extracted, dc bench at commit 512b4c9 |
+| settling residue of the worst DAC step | | 0.035 % | 0.082 % | 0.019 % | 0.088 % | settle deck, extracted |
+| SNDR of the sine run | | 95.3 | 92.9 | 95.0 | | transistors, schematic, noiseless, commits 4b1b124 and e861359 |
+| mean error at 0.8 FS over 64 cycles | <= 1 % | 0.045 % | 0.179 % | 0.045 % | 0.179 % | transistors, extracted |
+| model against transistors on the dc run, 0.8 FS, 64 cycles | <= 1 % | 0.000 % | 0.223 % | 0.000 % | 0.223 % | model and transistors, extracted |
 
-At fast_cold the worst DAC step leaves 0.47 % of its size unsettled at the
-end of its P4 window. The last pulse of a sample ends with P2, so CS leaves
-the virtual ground with that pulse's residue, and the charge it takes
-depends on whether the last pulse was positive or negative, which follows
-the code's sign. That step in the DAC's levels is the odd-order distortion
-that limits SFDR at fast_cold to 79 dB. The settling row itself (settle1,
+The last pulse of a sample ends with P2, so CS leaves the virtual ground
+with that pulse's residue, and the charge it takes depends on whether the
+last pulse was positive or negative, which follows the code's sign. That
+step in the DAC's levels is odd-order distortion, and the model hands the
+worst window's residue to every pulse. At fast_cold the worst DAC step read
+0.47 % in the CI run at commit 5cb2d1f, where SFDR under mismatch read
+78.6 dB; at commit 20034de, after the common-mode loops were compensated and
+the stress fixes went in, it reads 0.088 % and SFDR 89.9 dB. Which of the
+changes moved it has not been isolated, and the settle deck's reference is
+not yet shown converged (settle-reference in `signoff/pending`), so the
+fast_cold figures stand on that deck. The settling row itself (settle1,
 0.5 %) is judged at the slow corner and 1.6 V only.
 
 The sine runs predate the drawn integrator in the modulator's decks; the
@@ -275,11 +285,13 @@ the lead. An input that reaches d_cosim at or before the logic's own time can
 no longer be applied in its place, and d_cosim reports it as "simulated event
 is in the past". The dc bench reads both from its ngspice log:
 
-| figure | meaning | typ | slow_cold |
-|---|---|---|---|
-| vtime_msgs | behind-vtime messages in the run | 170 | 177 |
-| vtime_lead_ps | largest lead of the logic over ngspice | 30 969 ps | 33 561 ps |
-| late_inputs | inputs that d_cosim reported in the past | 0 | 0 |
+| figure | meaning | typ | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|---|
+| vtime_msgs | behind-vtime messages in the run | 213 | 148 | 118 | 487 |
+| vtime_lead_ps | largest lead of the logic over ngspice | 22 186 ps | 27 725 ps | 29 325 ps | 37 834 ps |
+| late_inputs | inputs that d_cosim reported in the past | 0 | 0 | 0 | 0 |
+
+(CI at commit 20034de, integrator 1 extracted.)
 
 A log without the logic's progress lines fails the bench, so an unread log
 never reads as zero.
