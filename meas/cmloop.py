@@ -23,12 +23,7 @@ LARGEST_START_PHASE = 10
 def bandwidth(frequency, response):
     """Frequency (Hz) where a response first falls 3 dB below its value at
     the lowest frequency, which must be positive and nearly real."""
-    frequency = np.asarray(frequency, dtype=float)
-    response = np.asarray(response, dtype=complex)
-    if frequency.size < 3 or frequency.size != response.size:
-        raise wrdata.BadTable("a response table needs three or more points")
-    if np.any(np.diff(frequency) <= 0):
-        raise wrdata.BadTable("frequencies must rise")
+    frequency, response = loopgain.frequency_table(frequency, response, "response")
     start = response[0]
     if start.real <= 0 or abs(math.degrees(math.atan2(start.imag, start.real))) > LARGEST_START_PHASE:
         raise wrdata.BadTable(f"response at {frequency[0]:g} Hz is {start:.3g}, not positive and real")

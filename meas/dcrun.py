@@ -127,6 +127,12 @@ def first_code_errors(stream, edges, sample_times, sums, count=FIRST, margin=0.1
     return errors
 
 
+def require_progress(text, path="log"):
+    """Fail on a log without the logic's progress lines: it is not the log of a run."""
+    if not PROGRESS.search(text):
+        raise BadLog(f"{path}: no progress line of the logic, so the run's messages can't be read")
+
+
 def behind_vtime(text, path="log"):
     """Count of d_cosim's behind-vtime messages and the largest lead of the logic, in seconds.
 
@@ -134,8 +140,7 @@ def behind_vtime(text, path="log"):
     logic reached before ngspice rejected its step. A log without the
     logic's progress lines is not the log of a run and fails.
     """
-    if not PROGRESS.search(text):
-        raise BadLog(f"{path}: no progress line of the logic, so the run's messages can't be read")
+    require_progress(text, path)
     found = BEHIND_TIMES.findall(text)
     if len(found) != text.count(BEHIND):
         raise BadLog(f"{path}: {text.count(BEHIND) - len(found)} behind-vtime messages lack their two times")
@@ -150,8 +155,7 @@ def behind_vtime(text, path="log"):
 
 def late_inputs(text, path="log"):
     """Count of inputs that d_cosim could not hand to the logic in time order."""
-    if not PROGRESS.search(text):
-        raise BadLog(f"{path}: no progress line of the logic, so the run's messages can't be read")
+    require_progress(text, path)
     return text.count(LATE)
 
 

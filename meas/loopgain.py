@@ -25,15 +25,22 @@ AMPLIFIER = "m.xota."
 SHORTEST_ANALOG = 0.5e-6
 
 
+def frequency_table(frequency, values, what="loop"):
+    """A frequency column and its complex values as arrays, three or more
+    points at rising frequencies."""
+    frequency = np.asarray(frequency, dtype=float)
+    values = np.asarray(values, dtype=complex)
+    if frequency.size < 3 or frequency.size != values.size:
+        raise wrdata.BadTable(f"a {what} table needs three or more points")
+    if np.any(np.diff(frequency) <= 0):
+        raise wrdata.BadTable("frequencies must rise")
+    return frequency, values
+
+
 def margin(frequency, ratio, least=10):
     """Crossover frequency (Hz) and phase margin (deg) of a return ratio T,
     whose magnitude at the lowest frequency must exceed least."""
-    frequency = np.asarray(frequency, dtype=float)
-    ratio = np.asarray(ratio, dtype=complex)
-    if frequency.size < 3 or frequency.size != ratio.size:
-        raise wrdata.BadTable("a loop table needs three or more points")
-    if np.any(np.diff(frequency) <= 0):
-        raise wrdata.BadTable("frequencies must rise")
+    frequency, ratio = frequency_table(frequency, ratio, "loop")
 
     # check the loop is negative feedback with gain to spare
     magnitude = np.abs(ratio)
