@@ -165,9 +165,9 @@ The project's own rows, from the design review:
 | cm_settle, integrator 1's output common mode against VCM at each P4 window's end | <= 5 mV | 2.83 | 4.44 | 4.34 | 1.75 | CI, extracted |
 | cmfb1_budget, CMFB crossover over the first stage's common-mode pole, integrator 1 | <= 0.5 | 0.592 | 0.623 | 0.624 | 0.564 | CI, extracted, unmet (listed) |
 | cmfb2_budget, the same for integrator 2 | <= 0.5 | 0.127 | 0.142 | 0.151 | 0.112 | CI |
-| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 30.0 / 41.9 | 28.2 / 37.4 | 37.3 / 42.5 | 31.5 / 42.5 | CI |
+| stress_supply, largest terminal voltage above the supply (1.6 / 2.0 V) | <= 50 mV | 30.0 / 41.9 | 28.2 / 37.4 | 37.3 / 42.5 | 31.5 / 42.5 | CI, stress bench, 1 ns phase edges |
 | stress_vbs, largest abs(Vbs) (1.6 / 2.0 V) | <= 1.95 V | 1.37 / 1.63 | 1.38 / 1.67 | 1.38 / 1.62 | 1.37 / 1.59 | CI |
-| stress_int1_supply, as stress_supply for integrator 1 as drawn (1.6 / 2.0 V) | <= 50 mV | 29.4 / 41.3 | 27.8 / 36.9 | 43.6 / 41.6 | 31.1 / 41.8 | CI |
+| stress_int1_supply, as stress_supply for integrator 1 as drawn (1.6 / 2.0 V) | <= 50 mV | 29.4 / 41.3 | 27.8 / 36.9 | 43.6 / 41.6 | 31.1 / 41.8 | CI, stress bench, 1 ns phase edges |
 | stress_int1_vbs (1.6 / 2.0 V) | <= 1.95 V | 1.36 / 1.63 | 1.36 / 1.66 | 1.36 / 1.45 | 1.36 / 1.58 | CI |
 | turnoff, a switch cell's turn-off over its non-overlap gap | <= 0.5 | 0.203 | 0.191 | 0.134 | 0.234 | CI |
 | ron_boot, bootstrapped switch | <= 1000 ohm | | | 181 | | CI |
@@ -188,7 +188,14 @@ The project's own rows, from the design review:
 The stress rows are judged at 1.6 and 2.0 V at each corner with no time
 allowance: the largest value at any time point counts. The stress bench
 takes the switch cells, integrator 2 and the SAR array; stress_int1 takes
-integrator 1 as drawn, its DAC, its CMFB and its boosters.
+integrator 1's array, OTA1 and its CMFB as drawn, with the samplers and
+boosters. Their figures hold in those benches only: the phases come from
+ideal sources with 1 ns edges through 50 ohm, and the bootstrapped switches
+and boosters are the schematic cells of `ip/switches.spice`. In the
+modulator core, with the phase generator's own edges, the slow clock copy of
+the bootstrapped switches and boosters is kicked beyond both rails at each
+phase edge, so stress_supply fails there at 2.0 V. No bench of the project
+measures it in the core.
 
 The dc bench also prints what d_cosim reports about the logic's inputs
 (figures, no limit; the datasheet's section "Logic in the transistor runs"
@@ -264,7 +271,7 @@ Runs outside CI:
 | dc at ff, 125 C, 1.6 V, high RC (crossing), schematic | e47006e | stab_o1 0.210 V, first_codes 0, func_dc 0.045 % |
 | every block bench at the four crossings, pm1 and settle extracted | 14b8070 | every row met except ron_boost, 611 ohm at ss, 125 C, 1.6 V, low RC against 600 ohm; settle1 0.371 % at worst (ff, 125 C, 1.6 V), pm1 79.4 deg at worst |
 | ron deck at ss, 125 C, 1.6 V, low RC, by hand with the kit's low-RC files, schematic | 1ec27fd | ron_boost 528.6 ohm with the 660 fF booster |
-| stress and turnoff at the four crossings, schematic | 7c825b3 | stress_supply at most 46.0 mV, turnoff at most 0.244 |
+| stress and turnoff at the four crossings, schematic | 7c825b3 | stress_supply at most 46.0 mV in the stress bench with 1 ns phase edges (it fails in the modulator core at 2.0 V), turnoff at most 0.244 |
 
 The sine runs predate the drawn integrator in the modulator's decks, the
 isolated bootstrap cascode, the reset short of OTA1's first stage, the
